@@ -1,0 +1,34 @@
+"""Committed stimulus files match their generators."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+GENERATED = [
+    ("sonde.pattern", "stimulus", "benches/pattern_stimulus.sp"),
+    ("sonde.access", "stimulus", "benches/access_stimulus.sp"),
+    ("sonde.power", "stimulus", "benches/power_stimulus.sp"),
+    ("sonde.sleep_entry", "stimulus", "benches/sleep_entry_stimulus.sp"),
+    ("sonde.sequence", "initial", "benches/initial_state.sp"),
+    ("sonde.retention", "stimulus", "benches/retention_stimulus.sp"),
+    ("sonde.retention", "deck", "benches/tran_retention.sp"),
+]
+
+
+@pytest.mark.parametrize("module, verb, path", GENERATED)
+def test_committed_equals_generated(module, verb, path):
+    print(f"python3 -m {module} {verb} against {path}")
+    made = subprocess.run([sys.executable, "-m", module, verb], cwd=ROOT, capture_output=True, text=True, check=True)
+    assert made.stdout == (ROOT / path).read_text()
+
+
+def test_array_netlist_matches_script():
+    print("cells/sonde_array.py against cells/sonde_array.sp")
+    sys.path.insert(0, str(ROOT / "cells"))
+    import sonde_array
+
+    assert sonde_array.netlist() == (ROOT / "cells/sonde_array.sp").read_text()
