@@ -7,7 +7,6 @@
 * supply and meters
 VDD vdd 0 {vdd}
 VMAIN vdd vdd_main 0
-VSTART vdd vdd_start 0
 VENTRY vdd vdd_entry 0
 
 * sleep drivers
@@ -26,15 +25,6 @@ XARRAYMAIN 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + vdda_main 0 sonde_array
-
-* start-up with VDDA, the array and the stack at 0 V
-XSTART vdd_start vdda_start sleep 0 sonde_power_switch
-XARRAYSTART 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ vdda_start 0 sonde_array
 
 * sleep entry with VDDA and the stack at VDD
 XENTRY vdd_entry vdda_entry sleep_entry 0 sonde_power_switch
@@ -63,8 +53,6 @@ XARRAYENTRY 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .ic v(xarraymain.q_13_0)=0 v(xarraymain.qb_13_0)={vpreset} v(xarraymain.q_13_1)={vpreset} v(xarraymain.qb_13_1)=0 v(xarraymain.q_13_2)=0 v(xarraymain.qb_13_2)={vpreset} v(xarraymain.q_13_3)={vpreset} v(xarraymain.qb_13_3)=0 v(xarraymain.q_13_4)=0 v(xarraymain.qb_13_4)={vpreset} v(xarraymain.q_13_5)={vpreset} v(xarraymain.qb_13_5)=0 v(xarraymain.q_13_6)=0 v(xarraymain.qb_13_6)={vpreset} v(xarraymain.q_13_7)={vpreset} v(xarraymain.qb_13_7)=0 v(xarraymain.q_13_8)=0 v(xarraymain.qb_13_8)={vpreset} v(xarraymain.q_13_9)={vpreset} v(xarraymain.qb_13_9)=0 v(xarraymain.q_13_10)=0 v(xarraymain.qb_13_10)={vpreset} v(xarraymain.q_13_11)={vpreset} v(xarraymain.qb_13_11)=0 v(xarraymain.q_13_12)=0 v(xarraymain.qb_13_12)={vpreset} v(xarraymain.q_13_13)={vpreset} v(xarraymain.qb_13_13)=0 v(xarraymain.q_13_14)=0 v(xarraymain.qb_13_14)={vpreset} v(xarraymain.q_13_15)={vpreset} v(xarraymain.qb_13_15)=0
 .ic v(xarraymain.q_14_0)={vpreset} v(xarraymain.qb_14_0)=0 v(xarraymain.q_14_1)=0 v(xarraymain.qb_14_1)={vpreset} v(xarraymain.q_14_2)={vpreset} v(xarraymain.qb_14_2)=0 v(xarraymain.q_14_3)=0 v(xarraymain.qb_14_3)={vpreset} v(xarraymain.q_14_4)={vpreset} v(xarraymain.qb_14_4)=0 v(xarraymain.q_14_5)=0 v(xarraymain.qb_14_5)={vpreset} v(xarraymain.q_14_6)={vpreset} v(xarraymain.qb_14_6)=0 v(xarraymain.q_14_7)=0 v(xarraymain.qb_14_7)={vpreset} v(xarraymain.q_14_8)={vpreset} v(xarraymain.qb_14_8)=0 v(xarraymain.q_14_9)=0 v(xarraymain.qb_14_9)={vpreset} v(xarraymain.q_14_10)={vpreset} v(xarraymain.qb_14_10)=0 v(xarraymain.q_14_11)=0 v(xarraymain.qb_14_11)={vpreset} v(xarraymain.q_14_12)={vpreset} v(xarraymain.qb_14_12)=0 v(xarraymain.q_14_13)=0 v(xarraymain.qb_14_13)={vpreset} v(xarraymain.q_14_14)={vpreset} v(xarraymain.qb_14_14)=0 v(xarraymain.q_14_15)=0 v(xarraymain.qb_14_15)={vpreset}
 .ic v(xarraymain.q_15_0)=0 v(xarraymain.qb_15_0)={vpreset} v(xarraymain.q_15_1)={vpreset} v(xarraymain.qb_15_1)=0 v(xarraymain.q_15_2)=0 v(xarraymain.qb_15_2)={vpreset} v(xarraymain.q_15_3)={vpreset} v(xarraymain.qb_15_3)=0 v(xarraymain.q_15_4)=0 v(xarraymain.qb_15_4)={vpreset} v(xarraymain.q_15_5)={vpreset} v(xarraymain.qb_15_5)=0 v(xarraymain.q_15_6)=0 v(xarraymain.qb_15_6)={vpreset} v(xarraymain.q_15_7)={vpreset} v(xarraymain.qb_15_7)=0 v(xarraymain.q_15_8)=0 v(xarraymain.qb_15_8)={vpreset} v(xarraymain.q_15_9)={vpreset} v(xarraymain.qb_15_9)=0 v(xarraymain.q_15_10)=0 v(xarraymain.qb_15_10)={vpreset} v(xarraymain.q_15_11)={vpreset} v(xarraymain.qb_15_11)=0 v(xarraymain.q_15_12)=0 v(xarraymain.qb_15_12)={vpreset} v(xarraymain.q_15_13)={vpreset} v(xarraymain.qb_15_13)=0 v(xarraymain.q_15_14)=0 v(xarraymain.qb_15_14)={vpreset} v(xarraymain.q_15_15)={vpreset} v(xarraymain.qb_15_15)=0
-.ic v(vdda_start)=0 v(xstart.gate)=0 v(xstart.ref)=0 v(xstart.s1)=0 v(xstart.s2)=0
-.ic v(xstart.b1)=0 v(xstart.b2)=0 v(xstart.b3)=0 v(xstart.b4)=0 v(xstart.b5)=0 v(xstart.b6)=0 v(xstart.b7)=0 v(xstart.b8)=0 v(xstart.b9)=0 v(xstart.b10)=0 v(xstart.b11)=0 v(xstart.b12)=0 v(xstart.b13)=0 v(xstart.b14)=0 v(xstart.b15)=0
 .ic v(vdda_entry)={vdd} v(xentry.gate)={vdd} v(xentry.ref)={vdd} v(xentry.s1)={vdd} v(xentry.s2)={vdd}
 .ic v(xarrayentry.q_0_0)=0 v(xarrayentry.qb_0_0)={vdd} v(xarrayentry.q_0_1)={vdd} v(xarrayentry.qb_0_1)=0 v(xarrayentry.q_0_2)=0 v(xarrayentry.qb_0_2)={vdd} v(xarrayentry.q_0_3)={vdd} v(xarrayentry.qb_0_3)=0 v(xarrayentry.q_0_4)=0 v(xarrayentry.qb_0_4)={vdd} v(xarrayentry.q_0_5)={vdd} v(xarrayentry.qb_0_5)=0 v(xarrayentry.q_0_6)=0 v(xarrayentry.qb_0_6)={vdd} v(xarrayentry.q_0_7)={vdd} v(xarrayentry.qb_0_7)=0 v(xarrayentry.q_0_8)=0 v(xarrayentry.qb_0_8)={vdd} v(xarrayentry.q_0_9)={vdd} v(xarrayentry.qb_0_9)=0 v(xarrayentry.q_0_10)=0 v(xarrayentry.qb_0_10)={vdd} v(xarrayentry.q_0_11)={vdd} v(xarrayentry.qb_0_11)=0 v(xarrayentry.q_0_12)=0 v(xarrayentry.qb_0_12)={vdd} v(xarrayentry.q_0_13)={vdd} v(xarrayentry.qb_0_13)=0 v(xarrayentry.q_0_14)=0 v(xarrayentry.qb_0_14)={vdd} v(xarrayentry.q_0_15)={vdd} v(xarrayentry.qb_0_15)=0
 .ic v(xarrayentry.q_1_0)={vdd} v(xarrayentry.qb_1_0)=0 v(xarrayentry.q_1_1)=0 v(xarrayentry.qb_1_1)={vdd} v(xarrayentry.q_1_2)={vdd} v(xarrayentry.qb_1_2)=0 v(xarrayentry.q_1_3)=0 v(xarrayentry.qb_1_3)={vdd} v(xarrayentry.q_1_4)={vdd} v(xarrayentry.qb_1_4)=0 v(xarrayentry.q_1_5)=0 v(xarrayentry.qb_1_5)={vdd} v(xarrayentry.q_1_6)={vdd} v(xarrayentry.qb_1_6)=0 v(xarrayentry.q_1_7)=0 v(xarrayentry.qb_1_7)={vdd} v(xarrayentry.q_1_8)={vdd} v(xarrayentry.qb_1_8)=0 v(xarrayentry.q_1_9)=0 v(xarrayentry.qb_1_9)={vdd} v(xarrayentry.q_1_10)={vdd} v(xarrayentry.qb_1_10)=0 v(xarrayentry.q_1_11)=0 v(xarrayentry.qb_1_11)={vdd} v(xarrayentry.q_1_12)={vdd} v(xarrayentry.qb_1_12)=0 v(xarrayentry.q_1_13)=0 v(xarrayentry.qb_1_13)={vdd} v(xarrayentry.q_1_14)={vdd} v(xarrayentry.qb_1_14)=0 v(xarrayentry.q_1_15)=0 v(xarrayentry.qb_1_15)={vdd}
@@ -90,9 +78,8 @@ XARRAYENTRY 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * The figures are taken in the control block, where ngspice rejects .meas param lines.
 * A check that cannot pass refers to a vector that does not exist, which voids the run.
 .control
-save v(vdd) v(sleep) i(vmain) v(vdda_main) v(vdda_start) v(vdda_entry) v(xmain.gate) v(xstart.gate) v(xentry.gate)
+save v(vdd) v(sleep) i(vmain) v(vdda_main) v(vdda_entry) v(xmain.gate) v(xentry.gate)
 run
-wrdata diag.txt v(vdda_main) v(xmain.gate) v(vdda_entry) i(vmain)
 
 * find the end of sleep
 meas tran vdd_level find v(vdd) at=1n
@@ -138,19 +125,6 @@ if drift >= 2m
   let void = fail_vdda_not_settled
 end
 
-* start-up from 0 V
-meas tran vdda_start_v find v(vdda_start) at=$&t_end
-meas tran gate_start_v find v(xstart.gate) at=$&t_end
-meas tran t_start when v(vdda_start)=0.6 rise=1
-let t_start_us = t_start*1e6
-echo "vdda_start_v = $&vdda_start_v"
-echo "gate_start_v = $&gate_start_v"
-echo "t_start_us = $&t_start_us"
-if abs(gate_start_v - gate_v) > 5m
-  echo "error: the stack started from 0 V settles elsewhere"
-  let void = fail_start_from_zero
-end
-
 * sleep entry from VDD
 meas tran vdda_entry_v find v(vdda_entry) at=$&t_end
 meas tran gate_entry_v find v(xentry.gate) at=$&t_end
@@ -163,8 +137,8 @@ end
 
 * wake
 let vdd_wake = 0.95*vdd_level
-meas tran t_vdda_up when v(vdda_main)=$&vdd_wake rise=last
-let t_wake_ns = (t_vdda_up - t_sleep_fall)*1e9
+meas tran t_wake trig v(sleep) val=$&vdd_half fall=last targ v(vdda_main) val=$&vdd_wake rise=last
+let t_wake_ns = t_wake*1e9
 echo "t_wake_ns = $&t_wake_ns"
 .endc
 

@@ -54,6 +54,15 @@ def supply_terminals(path=POWER_SWITCH):
     return terminals
 
 
+def supply_current(terminal_current, model):
+    """Current from VDD into a device terminal.
+
+    The kit's PSP devices report a terminal current flowing into the terminal for NMOS and out of
+    it for PMOS, so the PMOS sign is turned.
+    """
+    return -terminal_current if "pmos" in model else terminal_current
+
+
 def terminal_vector(device, model, current):
     return f"@n.xram.xpower.{device}.n{model}[{current}]"
 
@@ -130,7 +139,7 @@ def deck():
     lines += [
         "",
         ".option trtol=1 method=gear klu",
-        f".tran 1n {stop:g}n 0 {SETTLE_NS / 100:g}n",
+        f".tran 1n {stop * 1e-9:.6e} 0 {SETTLE_NS * 1e-11:.6e}",
         "",
         ".control",
         "save " + " ".join(waves + [f"v({node})" for node in cells]),
@@ -142,7 +151,7 @@ def deck():
     ]
     at = check_ns(cycles)
     for index, node in enumerate(cells):
-        lines.append(f"meas tran cell{index} find v({node}) at={at:g}n > /dev/null")
+        lines.append(f"meas tran cell{index} find v({node}) at={at * 1e-9:.9e} > /dev/null")
         lines.append(f"echo {node} $&cell{index} >> {CELL_FILE}")
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
@@ -182,8 +191,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     cycles = retention_sequence()
-    terminals = [f"{device}_{current}" for device, _, current in supply_terminals()]
-    names = ["clk", "vdda"] + OUTPUTS + WORDLINES + terminals
+    terminals = supply_terminals()
+    names = ["clk", "vdda"] + OUTPUTS + WORDLINES + [f"{device}_{current}" for device, _, current in terminals]
     print(f"retention: reading {folder / WAVE_FILE}")
     time, waves = load_waves(folder / WAVE_FILE, names)
     check_span(time, cycles, SETTLE_NS)
@@ -203,7 +212,7 @@ def main():
     quiet = (time >= 0.9 * settle_end) & (time <= settle_end)
     if np.count_nonzero(quiet) < 2:
         raise ValueError("too few samples at the end of the settling window")
-    current = -sum(waves[name] for name in terminals)
+    current = sum(supply_current(waves[f"{device}_{name}"], model) for device, model, name in terminals)
     retention_current = float(trapezoid(current[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0]))
 
     # Supply while the clock runs in sleep

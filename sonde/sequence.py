@@ -77,8 +77,13 @@ def stimulus(cycles, generator, first=FIRST_EDGE_NS):
     return "\n".join(lines) + "\n"
 
 
+def seconds(time_ns):
+    """A time in seconds, with enough digits for 0.1 ns edges after milliseconds of settling."""
+    return f"{time_ns * 1e-9:.12g}"
+
+
 def source_line(name, points):
-    values = " ".join(f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points)
+    values = " ".join(f"{seconds(time)} {'{vdd}' if level else '0'}" for time, level in points)
     return f"V{name.upper()} {name}_source 0 PWL({values})"
 
 

@@ -3,7 +3,7 @@
 import pytest
 
 from sonde.retention import (SLEEP_CYCLES, cell_faults, cell_nodes, load_cells, retention_sequence, stored_bit,
-                             supply_terminals, wake_cycle)
+                             supply_current, supply_terminals, wake_cycle)
 
 VDDA = 0.62
 
@@ -88,3 +88,9 @@ def test_supply_terminals_reject_unknown_device(tmp_path):
     netlist.write_text(".subckt sonde_power_switch vdd vdda sleep vss\nXMH vdda sleep vdd\n.ends\n")
     with pytest.raises(ValueError):
         supply_terminals(netlist)
+
+
+def test_supply_current_signs():
+    print("30 nA into an NMOS drain and 12 nA into a PMOS source (reported as -12 nA) both count as drawn")
+    assert supply_current(30e-9, "sg13_lv_nmos") == pytest.approx(30e-9)
+    assert supply_current(-12e-9, "sg13_lv_pmos") == pytest.approx(12e-9)

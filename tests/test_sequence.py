@@ -35,11 +35,18 @@ def test_stimulus_edges():
     print("two-cycle stimulus: clock edges at 10 and 30 ns, EN set up 2 ns after the first edge")
     text = stimulus([Cycle("idle"), Cycle("read", 3)], "test")
     clock = next(line for line in text.splitlines() if line.startswith("VCLK"))
-    assert "10n 0 10.1n {vdd}" in clock and "30n 0 30.1n {vdd}" in clock
+    assert "1e-08 0 1.01e-08 {vdd}" in clock and "3e-08 0 3.01e-08 {vdd}" in clock
     enable = next(line for line in text.splitlines() if line.startswith("VEN "))
-    assert enable == "VEN en_source 0 PWL(0n 0 12n 0 12.1n {vdd})"
+    assert enable == "VEN en_source 0 PWL(0 0 1.2e-08 0 1.21e-08 {vdd})"
     address = next(line for line in text.splitlines() if line.startswith("VA1 "))
-    assert "12.1n {vdd}" in address
+    assert "1.21e-08 {vdd}" in address
+
+
+def test_stimulus_keeps_edges_apart_after_long_settling():
+    print("edges 2 ms into a run stay 2 ns apart from the input changes")
+    text = stimulus([Cycle("idle", sleep=True), Cycle("read", 1)], "test", first=2.0e6)
+    enable = next(line for line in text.splitlines() if line.startswith("VEN "))
+    assert "0.002000002 0 0.0020000021 {vdd}" in enable
 
 
 def test_wordlines_clean():
