@@ -3,8 +3,8 @@
 .param tper=20n
 .param tsae=1.5n
 .param nramp=40
-.param dstep=2m
-.param dstart=-40m
+.param dstep=2.5m
+.param dstart=-50m
 .param dsense=60m
 .param tramp={10n + (nramp - 1)*tper + 5n}
 .param tdelay={10n + nramp*tper}
@@ -14,13 +14,14 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* reference source with its own impedance and the top-level decoupling
+* reference with its source impedance and the top-level decoupling
 VREF vref_source 0 {vdd - 0.12}
 RREF vref_source vref 1k
 XCREF vref vss cap_cmim w=25.8u l=25.8u
 
-* Ramp the RBL precharge supply against VREF, one step of dstep a cycle as sampled at each
-* CLK rise. Then give two cycles of -60 mV and +60 mV for the sense delay in both directions.
+* RBL precharge supply
+* The ramp rises by dstep a cycle as the precharge samples it at each CLK rise. Two cycles
+* of -60 mV and +60 mV follow for the sense delay and kickback in both directions.
 VPRE vpre 0 PWL(0 {vdd - 0.12 + dstart - dstep/2}
 + {tramp} {vdd - 0.12 + dstart + (nramp - 1)*dstep + dstep/4}
 + {tdelay - 9n} {vdd - 0.12 + dstart + (nramp - 1)*dstep + dstep/4}
@@ -41,7 +42,7 @@ XPRE rbl ref vref pch_b vss vpre vss sonde_precharge
 XSA rbl ref sae q vdd vss sonde_sense_amp
 XQBUF q_out q vdd vss sg13g2_buf_1
 
-* RBL load: 16 cells with wordlines low, storing alternate data
+* RBL load with wordlines low and alternate data
 XCELL0 rbl vss vss vss vss q0 qb0 vdd vss sonde_bitcell
 XCELL1 rbl vss vss vss vss q1 qb1 vdd vss sonde_bitcell
 XCELL2 rbl vss vss vss vss q2 qb2 vdd vss sonde_bitcell
@@ -60,11 +61,11 @@ XCELL14 rbl vss vss vss vss q14 qb14 vdd vss sonde_bitcell
 XCELL15 rbl vss vss vss vss q15 qb15 vdd vss sonde_bitcell
 XCRBL rbl vss cparasitic c=4f
 
-* REF load: the same wire, the drains are inside the sense amplifier
+* REF wire
 XCREFWIRE ref vss cparasitic c=4f
 
 * initial state
-* Start RBL fully discharged, as after a read of 0, and REF 0.3 V low, more than a kickback
+* RBL starts fully discharged, as after a read of 0, and REF 0.3 V low, more than a kickback
 * leaves, so the first precharge shows the settling of both.
 .ic v(rbl)=0 v(ref)={vdd - 0.42} v(xsa.qb)={vdd} v(q)=0
 .ic v(q0)=0 v(qb0)={vdd} v(q1)={vdd} v(qb1)=0 v(q2)=0 v(qb2)={vdd} v(q3)={vdd} v(qb3)=0
@@ -75,18 +76,20 @@ XCREFWIRE ref vss cparasitic c=4f
 .option trtol=1 method=gear
 .tran 10p {tstop} 0 0.5n
 
-* settling of the first precharge
-.meas tran t_rbl when v(rbl,vpre)=-2m rise=1
-.meas tran t_ref when v(ref,vref)=-2m rise=1
+* first precharge settling to 2 mV
+.meas tran t_rbl when v(rbl)={vdd - 0.12 + dstart - dstep/2 + dstep/20 - 2m} rise=last from=0 to=9.9n
+.meas tran t_ref when v(ref)={vdd - 0.12 - 2m} rise=last from=0 to=9.9n
 .meas tran rbl_settle_ns param='t_rbl*1e9'
 .meas tran ref_settle_ns param='t_ref*1e9'
 
 * switching point
+* A flip in the first cycle, or none in the ramp, leaves t_flip unmeasured and fails the run.
 .meas tran t_flip when v(q)={vdd/2} rise=1 from=14n to={tdelay}
 .meas tran offset_mv param='1000*(dstart + (floor((t_flip - 10n)/tper) - 0.5)*dstep)'
 
-* kickback at 60 mV each way, from before SAE to the start of regeneration
-* The mean of the two differences cancels the part that follows the input sign.
+* kickback at 60 mV each way
+* Each difference is taken from before SAE to the start of regeneration. Their mean cancels
+* the part that follows the sign of the input.
 .meas tran rbl_before_low find v(rbl) at={tdelay + tsae}
 .meas tran ref_before_low find v(ref) at={tdelay + tsae}
 .meas tran rbl_regen_low find v(rbl) when v(xsa.outb)={0.8*vdd} fall=1 from={tdelay}
@@ -99,7 +102,7 @@ XCREFWIRE ref vss cparasitic c=4f
 .meas tran kick_ref_mv param='500*(ref_regen_low - ref_before_low + ref_regen_high - ref_before_high)'
 .meas tran kick_diff_mv param='kick_rbl_mv - kick_ref_mv'
 
-* sense delay for 60 mV
+* sense delay at 60 mV
 .meas tran t_sae_fall when v(sae)={vdd/2} rise={nramp + 1}
 .meas tran t_q_fall when v(q)={vdd/2} fall=1 from={tdelay}
 .meas tran t_sae_rise when v(sae)={vdd/2} rise={nramp + 2}

@@ -41,6 +41,6 @@ XMS2 s2 s2 s1 s1 sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=
 XMS3 s2 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * follower
-* 6 um sources the whole array leakage at ff, 85 C (about 230 nA) with 0.22 V of gate drive
+* 6 um sources the whole array leakage at ff, 85 C (about 230 nA) with 0.23 V of gate drive
 XMF vdd gate vdda vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
 .ends sonde_power_switch

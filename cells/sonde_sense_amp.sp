@@ -5,20 +5,22 @@
 
 .subckt sonde_sense_amp rbl ref sae q vdd vss
 * tail
-* 2 um sets the integration current, so a 60 mV decision stays well inside the access budget
-XTAIL tail sae vss vss sg13_lv_nmos w=2.0u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+* 0.5 um limits the pair current, which lowers its overdrive at an input common mode near VDD
+XTAIL tail sae vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input pair
-* 2 um / 0.5 um in two fingers holds the pair's Vth mismatch near 5.5 mV
-XINP dp rbl tail vss sg13_lv_nmos w=2.0u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XINN dn ref tail vss sg13_lv_nmos w=2.0u l=0.5u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+* 4 um / 0.25 um keeps 1 um2 of gate for a Vth mismatch of 5.5 mV at a wide W/L, for gain
+XINP dp rbl tail vss sg13_lv_nmos w=4.0u l=0.25u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XINN dn ref tail vss sg13_lv_nmos w=4.0u l=0.25u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 
 * latch
-* 1 um keeps the latch mismatch small once divided by the gain of the pair
-XLNP outa outb dp vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLNN outb outa dn vss sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLPP outa outb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XLPN outb outa vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The pair runs near triode with its gates this close to VDD, so the latch NMOS mismatch reaches
+* the input almost undivided. 4 um / 0.5 um holds it near 4 mV.
+XLNP outa outb dp vss sg13_lv_nmos w=4.0u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+XLNN outb outa dn vss sg13_lv_nmos w=4.0u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+* 1 um / 0.3 um, long enough that the PMOS mismatch adds under 1 mV
+XLPP outa outb vdd vdd sg13_lv_pmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLPN outb outa vdd vdd sg13_lv_pmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * reset
 * 0.5 um restores every node to VDD well within the 10 ns low phase of SAE
@@ -29,7 +31,7 @@ XRSDN dn sae vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 
 * output buffers
 * Inverters isolate outa and outb from the latch, whose gate load depends on its stored state
-* and would otherwise give the decision a hysteresis of tens of millivolts.
+* and gave the decision a hysteresis of about 60 mV when the latch was driven directly.
 * 0.3 um / 0.6 um keep outa and outb lightly and equally loaded
 XIAN seta outa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XIAP seta outa vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -50,7 +52,7 @@ XBN2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 
 * reference node dummy
 * Stands for 16 read-port drains of 0.3 um with the gate off, so REF follows the RBL in
-* capacitance and leakage. The kit model gives 16 fingers 0.78 fF less edge capacitance than 16
-* separate devices, so the drain area is 2.70 pF/um2 worth instead of 16 x 0.102 p to make it up.
+* capacitance and leakage. The kit model gives 16 fingers 0.78 fF less edge capacitance than
+* 16 separate devices, so the drain area is 2.70 um2 instead of 16 x 0.102 um2 to make it up.
 XDUMMY ref vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=2.70p as=1.632p pd=20.48u ps=20.48u
 .ends sonde_sense_amp

@@ -32,3 +32,37 @@ Write-margin bench wrote the stored value first
 The first write_margin run at sf found no second flip in any sample. The data source drove the true
 bitline high in the first ramp, so the first ramp wrote the value the cell already held. The data
 source polarity was inverted, so the first ramp writes a 0 and the second a 1.
+
+Series diode clamp could not hold both retention rows
+-----------------------------------------------------
+
+A clamp of two diode-connected devices from VDD to VDDA makes VDDA follow VDD, so a clamp sized
+for 0.6 V at ss and sf, -40 C, 1.08 V leaves VDDA near 1.0 V at ff, 85 C, 1.32 V, where the array
+alone would exceed 300 nA. The clamp is now a diode stack from VSS, biased from VDD by a chain of
+long PMOS devices with their gates at VSS, setting the gate of an NMOS follower from VDD to VDDA.
+
+First follower clamp too close to both limits
+---------------------------------------------
+
+The first cut (a 12-device bias chain and a 3 um follower) gave VDDA 0.626 V at ff, 85 C, 1.08 V
+and 271 nA at ff, 85 C, 1.32 V in the clamp bench. The chain was lengthened to 16 devices, the
+stack moved to long-channel PMOS diodes and the follower widened to 6 um, which gave 0.643 V and
+266 nA. The bias chain has only about 0.2 V of headroom, so its current nearly doubles from 1.08 V
+to 1.32 V and VDDA at ff rises by 0.115 V. A bias current that does not depend on VDD needs a
+self-biased reference with its own start-up check, which has not been tried.
+
+Clamp start-up from 0 V at ss, -40 C
+------------------------------------
+
+A second clamp instance started with VDDA and the stack at 0 V did not reach a first operating
+point at ss, -40 C. With its cells set to 0 V by ``.ic`` the transient then stopped with
+"timestep too small" at 2.8 us. At tt and at ff, 1.32 V the same instance reached 0.6 V in about
+2.2 us and settled within 1.6 mV of the preset one. The instance was taken out of the clamp bench
+so that the bench runs at every corner, and the cold case is listed as open.
+
+Output latch driven directly by the StrongARM outputs
+-----------------------------------------------------
+
+With the SR latch gates on the StrongARM outputs, their load depended on the stored state and the
+decision showed a hysteresis of about 60 mV in the sa_offset bench. Inverters now isolate the
+StrongARM outputs from the latch.

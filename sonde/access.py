@@ -18,10 +18,11 @@ ZEROS = 0x0000
 FIRST_ROW = 5
 SECOND_ROW = 10
 
-# Worst sense amplifier offset over the five corners, from the sa_offset bench (30 samples a corner).
-# RBL must be this far beyond REF when SAE rises.
-SA_MEAN_OFFSET_MV = 0.0
-SA_SIGMA_MV = 0.0
+# Worst sense amplifier offset over the five corners, both at ff, from the sa_offset bench with 30
+# fixed-seed samples a corner. RBL must lie this far beyond REF when SAE rises. Update both after a
+# change to the sense amplifier.
+SA_MEAN_OFFSET_MV = -3.25
+SA_SIGMA_MV = 9.61
 
 # The input difference is read this long before SAE crosses VDD/2
 SENSE_LEAD_NS = 0.02
