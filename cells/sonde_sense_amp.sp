@@ -39,7 +39,8 @@ XIBN setb outb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 XIBP setb outb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * output latch
-* NOR SR latch, so q is 1 when RBL was above REF and holds while seta and setb are low
+* NOR SR latch, so q is 1 when RBL was above REF and holds while seta and setb are low.
+* With the inverters ahead of it, this is the NAND SR latch on outa and outb with buffered inputs.
 * series PMOS of 1 um drive the Q buffer and wire, NMOS of 0.5 um flip the latch
 XQP1 qx setb vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XQP2 q qb qx vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -103,7 +103,9 @@ Cases raised later
      - The access bench reads RBL minus REF in every column just before SAE for both data and
        gives no access time unless the smallest difference exceeds the sense amplifier's worst
        mean offset plus 6 sigma from the sa_offset bench.
-     - access bench, ``sense_margin_mv``
+     - access bench, ``sense_margin_mv`` (in ``signoff run signoff/sonde_ram.toml`` the smallest
+       margin was 117 mV against 60.9 mV required, from a mean offset of -3.25 mV and a sigma of
+       9.61 mV at ff)
    * - 4
      - Write margin is never simulated with mismatch. One weak access device in 512 makes half
        the macros unwritable at sf, -40 C.
