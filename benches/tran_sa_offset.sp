@@ -14,9 +14,9 @@
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* reference with its source impedance and the top-level decoupling
+* reference through 1 kOhm of poly, with the top-level decoupling
 VREF vref_source 0 {vdd - 0.12}
-RREF vref_source vref 1k
+XRREF vref_source vref 0 rppd w=0.5e-6 l=2e-6
 XCREF vref vss cap_cmim w=25.8u l=25.8u
 
 * RBL precharge supply

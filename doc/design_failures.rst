@@ -66,3 +66,12 @@ Output latch driven directly by the StrongARM outputs
 With the SR latch gates on the StrongARM outputs, their load depended on the stored state and the
 decision showed a hysteresis of about 60 mV in the sa_offset bench. Inverters now isolate the
 StrongARM outputs from the latch.
+
+Ideal resistor in the offset bench
+----------------------------------
+
+The sa_offset bench fed VREF through an ideal 1 kOhm resistor while the macro benches use the
+kit's poly resistor. It now uses the same rppd device. With it the offset sigma at ff fell from
+9.61 mV to 8.84 mV (``signoff sim signoff/sonde_ram.toml sa_offset --corner ff``), so the kickback
+recovery of VREF reaches the offset figure. The access bench keeps the larger values for its sense
+margin threshold.

@@ -19,8 +19,9 @@ FIRST_ROW = 5
 SECOND_ROW = 10
 
 # Worst sense amplifier offset over the five corners, both at ff, from the sa_offset bench with 30
-# fixed-seed samples a corner. RBL must lie this far beyond REF when SAE rises. Update both after a
-# change to the sense amplifier.
+# fixed-seed samples a corner, when its VREF source was an ideal 1 kOhm. The bench with the kit's
+# poly resistor gives a smaller sigma at ff, so these larger values are kept. RBL must lie this far
+# beyond REF when SAE rises. Update both after a change to the sense amplifier.
 SA_MEAN_OFFSET_MV = -3.25
 SA_SIGMA_MV = 9.61
 
