@@ -49,7 +49,7 @@ layout yet), simulated by the sign-off run named in the last column.
 | Checkerboard and inverse, 512 bits, typical | at least 512 | 512 bits | tt | schematic |
 | Checkerboard and inverse, every corner | at least 512 | 512 bits | every corner | schematic |
 | Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.26 ns | ss, 85 C | schematic |
-| Sense amplifier offset sigma, 30 samples | at most 10 mV | 9.61 mV | ff | schematic |
+| Sense amplifier offset sigma, 30 samples | at most 10 mV | 8.84 mV | ff | schematic |
 | Clamped array supply in retention | at least 0.6 V | 0.643 V | ff, 1.08 V | schematic |
 | Retention current, ff, 85 C, 1.32 V | at most 300 nA | 266 nA | ff, 1.32 V | schematic |
 | Data after sleep and wake | at least 256 bits | 256 bits | every corner, both supplies | schematic |
