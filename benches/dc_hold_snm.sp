@@ -13,8 +13,8 @@ XDRVWBLB wblb vdd vdd 0 sg13g2_inv_1
 * read bitline, discharged in sleep
 Rrbl rbl 0 1k
 
-* cell under test
-XDUT rbl rwl wbl wblb wwl q qb vdda 0 sonde_bitcell
+* drawn cell under test
+XDUT rbl rwl wbl wblb wwl q qb vdda 0 sonde_bitcell_tile
 
 * forcing sources on the storage nodes
 * The idle source is opened by raising its resistor to 1 Tohm between the sweeps, so one

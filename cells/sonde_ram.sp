@@ -35,7 +35,7 @@ XWL14 sel14 rwlen wwlen rwl14 wwl14 vdd vss sonde_wl_driver
 XWL15 sel15 rwlen wwlen rwl15 wwl15 vdd vss sonde_wl_driver
 
 * array
-XARRAY rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdda vss sonde_array
+XARRAY rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdda vss sonde_array
 
 * read columns
 XPCH0 rbl0 ref0 vref pch_b sleep_r vdd vss sonde_precharge
@@ -94,24 +94,6 @@ XPOWER vdd vdda sleep_r vss sonde_power_switch
 
 * VREF decoupling, 26 um square MIM of about 1 pF
 XCVREF vref vss cap_cmim w=26u l=26u
-
-* reference node wires, drawn beside the RBL they track
-XCREF0 ref0 vss cparasitic c=3.88f
-XCREF1 ref1 vss cparasitic c=3.88f
-XCREF2 ref2 vss cparasitic c=3.88f
-XCREF3 ref3 vss cparasitic c=3.88f
-XCREF4 ref4 vss cparasitic c=3.88f
-XCREF5 ref5 vss cparasitic c=3.88f
-XCREF6 ref6 vss cparasitic c=3.88f
-XCREF7 ref7 vss cparasitic c=3.88f
-XCREF8 ref8 vss cparasitic c=3.88f
-XCREF9 ref9 vss cparasitic c=3.88f
-XCREF10 ref10 vss cparasitic c=3.88f
-XCREF11 ref11 vss cparasitic c=3.88f
-XCREF12 ref12 vss cparasitic c=3.88f
-XCREF13 ref13 vss cparasitic c=3.88f
-XCREF14 ref14 vss cparasitic c=3.88f
-XCREF15 ref15 vss cparasitic c=3.88f
 
 * predecode wires, 16 rows of 1.8 um and a 5 um stub
 XCLOW0 low_b0 vss cparasitic c=3.38f

@@ -11,69 +11,10 @@ from sonde import psd, snm
 
 NGSPICE_TIMEOUT_S = 600
 
-NOISE_DECK = """\
-* sonde-ram latch noise, input at {state}
-.include {header}
-.include {netlist}
-
-* .noise needs the default sparse solver, because KLU breaks it
-.option sparse
-
-* array supply and input
-Vvdda vdda 0 {{varray}}
-Vinput source 0 dc {level} ac 1
-Rinput source in 1k
-
-* inverter loaded by its twin
-XDRIVER in out vdda 0 sonde_bitcell_inverter
-XTWIN out twin_out vdda 0 sonde_bitcell_inverter
-
-.control
-op
-let output_level = v(out)
-print output_level
-noise v(out) vinput dec 20 1 100g
-setplot noise1
-let output_psd = onoise_spectrum * onoise_spectrum
-wrdata {spectrum} output_psd
-setplot noise2
-print onoise_total
-.endc
-
-.end
-"""
-
-BUTTERFLY_DECK = """\
-* sonde-ram latch noise, hold butterfly
-.include {header}
-.include {netlist}
-
-* cell in hold, every line at VSS
-Vvdda vdda 0 {{varray}}
-XDUT 0 0 0 0 0 q qb vdda 0 sonde_bitcell
-
-* forcing sources on the storage nodes
-* The idle source is opened by raising its resistor to 1 Tohm between the sweeps.
-Vforceq forceq 0 0
-Rforceq forceq q 10
-Vforceqb forceqb 0 0
-Rforceqb forceqb qb 10
-
-.csparam varray_end = {{varray}}
-
-.control
-alter rforceqb = 1e12
-dc vforceq 0 $&varray_end 1m
-wrdata {forced_q} v(q) v(qb)
-
-alter rforceqb = 10
-alter rforceq = 1e12
-dc vforceqb 0 $&varray_end 1m
-wrdata {forced_qb} v(qb) v(q)
-.endc
-
-.end
-"""
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+NOISE_DECK = BENCHES / "noise_latch.sp"
+BUTTERFLY_DECK = BENCHES / "dc_hold_snm.sp"
+NOISE_SPECTRUM = "latch_noise_psd.txt"
 
 
 class SimulationError(RuntimeError):
@@ -90,6 +31,20 @@ def noise_ratio(hold_margin, rms_values):
     if not (math.isfinite(hold_margin) and hold_margin >= 0):
         raise ValueError(f"hold margin must be finite and not negative, got {hold_margin}")
     return hold_margin / max(values)
+
+
+def filled_deck(path, header, netlist, params=None):
+    """The bench deck with the corner's header and the cells after its title line."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise SimulationError(f"{path} has no title line")
+    body = lines[1:]
+    for name, value in (params or {}).items():
+        found = [index for index, line in enumerate(body) if line.split("=")[0].strip() == f".param {name}"]
+        if len(found) != 1:
+            raise SimulationError(f"{path} does not set .param {name} exactly once")
+        body[found[0]] = f".param {name}={value}"
+    return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
 
 
 def run_ngspice(folder, name, text):
@@ -127,9 +82,11 @@ def printed_value(log, name, deck):
 def state_noise(folder, header, netlist, varray, state, level):
     name = f"latch_noise_input_{state}"
     spectrum = f"{name}_psd.txt"
-    text = NOISE_DECK.format(header=header, netlist=netlist, state=state.upper(), level=level,
-                             spectrum=spectrum)
-    log = run_ngspice(folder, name, text)
+    (folder / NOISE_SPECTRUM).unlink(missing_ok=True)
+    log = run_ngspice(folder, name, filled_deck(NOISE_DECK, header, netlist, {"input_level": level}))
+    if not (folder / NOISE_SPECTRUM).is_file():
+        raise SimulationError(f"{name}: ngspice wrote no {NOISE_SPECTRUM}")
+    (folder / NOISE_SPECTRUM).rename(folder / spectrum)
     if "Using SPARSE" not in log:
         raise SimulationError(f"{name}: the sparse solver was not used")
 
@@ -149,9 +106,7 @@ def state_noise(folder, header, netlist, varray, state, level):
 
 
 def hold_margin(folder, header, netlist, varray):
-    text = BUTTERFLY_DECK.format(header=header, netlist=netlist, forced_q=snm.FORCED_Q_FILE,
-                                 forced_qb=snm.FORCED_QB_FILE)
-    run_ngspice(folder, "latch_noise_butterfly", text)
+    run_ngspice(folder, "latch_noise_butterfly", filled_deck(BUTTERFLY_DECK, header, netlist))
     forced_q, qb_of_q = snm.read_sweep(folder / snm.FORCED_Q_FILE, varray)
     forced_qb, q_of_qb = snm.read_sweep(folder / snm.FORCED_QB_FILE, varray)
     lobes = snm.butterfly(forced_q, qb_of_q, forced_qb, q_of_qb)
