@@ -17,32 +17,30 @@ ONES = 0xFFFF
 ZEROS = 0x0000
 FIRST_ROW = 5
 SECOND_ROW = 10
+OTHER_ROWS = (12, 13)
 
-# Worst sense amplifier offset over the five corners, both at ff, from the sa_offset bench with 30
-# fixed-seed samples a corner, when its VREF source was an ideal 1 kOhm. The bench with the kit's
-# poly resistor gives a smaller sigma at ff, so these larger values are kept. RBL must lie this far
-# beyond REF when SAE rises. Update both after a change to the sense amplifier.
-SA_MEAN_OFFSET_MV = -3.25
-SA_SIGMA_MV = 9.61
+# RBL must lie this far beyond REF when SAE rises: six times the specification's limit on the
+# sense amplifier offset sigma (10 mV) plus the design's bound on its mean offset (15 mV).
+REQUIRED_MARGIN_MV = 6 * 10.0 + 15.0
 
 # The input difference is read this long before SAE crosses VDD/2
 SENSE_LEAD_NS = 0.02
 
 
-def required_margin_mv():
-    return abs(SA_MEAN_OFFSET_MV) + 6.0 * SA_SIGMA_MV
-
-
 def access_sequence():
+    """Reads of 1 after 0 and 0 after 1 on every bit from two rows, and a 1 read right after
+    writes of both data to other rows of the same columns."""
     return [
         Cycle("idle"),
         Cycle("write", FIRST_ROW, ONES),
         Cycle("write", SECOND_ROW, ZEROS),
+        Cycle("read", SECOND_ROW, ZEROS),
+        Cycle("write", OTHER_ROWS[0], ZEROS),
         Cycle("read", FIRST_ROW, ONES),
         Cycle("read", SECOND_ROW, ZEROS),
+        Cycle("write", OTHER_ROWS[1], ONES),
         Cycle("read", FIRST_ROW, ONES),
         Cycle("read", SECOND_ROW, ZEROS),
-        Cycle("read", FIRST_ROW, ONES),
         Cycle("idle"),
     ]
 
@@ -74,19 +72,37 @@ def access_times_ns(time, waves, cycles, vdd):
     return times
 
 
+def sense_times_ns(time, waves, cycles, vdd):
+    """For each read, (cycle index, the time just before SAE rises)."""
+    for index, cycle in enumerate(cycles):
+        if cycle.operation == "read":
+            sense = crossing_ns(time, waves["sae"], vdd / 2, edge_ns(index), edge_ns(index) + CYCLE_NS / 2, rising=True)
+            yield index, sense - SENSE_LEAD_NS
+
+
 def sense_margins_mv(time, waves, cycles, vdd):
     """RBL beyond REF just before SAE, signed so that a positive margin senses the right value."""
     margins = []
-    for index, cycle in enumerate(cycles):
-        if cycle.operation != "read":
-            continue
-        sense = crossing_ns(time, waves["sae"], vdd / 2, edge_ns(index), edge_ns(index) + CYCLE_NS / 2, rising=True)
-        at = sense - SENSE_LEAD_NS
+    for index, at in sense_times_ns(time, waves, cycles, vdd):
         for column in range(COLUMNS):
             difference = sample(time, waves[f"rbl{column}"], at) - sample(time, waves[f"ref{column}"], at)
-            expected = cycle.data >> column & 1
+            expected = cycles[index].data >> column & 1
             margins.append(1e3 * (difference if expected else -difference))
     return margins
+
+
+def droops_after_write_mv(time, waves, cycles, vdd):
+    """How far RBL has fallen below VDD at SAE in reads of a 1 right after a write, each column."""
+    droops = []
+    for index, at in sense_times_ns(time, waves, cycles, vdd):
+        if index == 0 or cycles[index - 1].operation != "write":
+            continue
+        for column in range(COLUMNS):
+            if cycles[index].data >> column & 1:
+                droops.append(1e3 * (vdd - sample(time, waves[f"rbl{column}"], at)))
+    if not droops:
+        raise ValueError("the sequence has no read of a 1 right after a write")
+    return droops
 
 
 def main():
@@ -113,9 +129,10 @@ def main():
         return 1
 
     margins = sense_margins_mv(time, waves, cycles, vdd)
-    required = required_margin_mv()
+    required = REQUIRED_MARGIN_MV
     print(f"sense_margin_mv = {min(margins):.2f}")
-    print(f"access: RBL must lie {required:.2f} mV beyond REF at SAE (mean offset plus 6 sigma)")
+    print(f"rbl_droop_mv = {max(droops_after_write_mv(time, waves, cycles, vdd)):.2f}")
+    print(f"access: RBL must lie {required:.2f} mV beyond REF at SAE (mean offset bound plus 6 sigma limit)")
     if min(margins) <= required:
         print("access: the input difference at SAE does not cover the sense amplifier offset, so no access time is given")
         return 1

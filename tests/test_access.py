@@ -14,8 +14,9 @@ def step(time, at_ns, before, after, edge_ns_long=0.05):
     return np.interp(time, [at_ns * 1e-9, (at_ns + edge_ns_long) * 1e-9], [before, after])
 
 
-def synthetic(delays_ns, rbl_drop_v=0.3):
-    """Ideal access waves: Q of each read moves delays_ns[k] after its clock edge."""
+def synthetic(delays_ns, rbl_drop_v=0.3, droops_v=None):
+    """Ideal access waves: Q of each read moves delays_ns[k] after its clock edge, and RBL of a
+    read of 1 sags by droops_v[k]."""
     cycles = access_sequence()
     time = np.linspace(0, edge_ns(len(cycles)) * 1e-9, 40001)
     waves = {"clk": np.zeros_like(time), "sae": np.zeros_like(time)}
@@ -39,10 +40,12 @@ def synthetic(delays_ns, rbl_drop_v=0.3):
     for column in range(16):
         waves[f"ref{column}"] = np.full_like(time, VDD - 0.12)
         rbl = np.full_like(time, VDD)
-        for index in reads:
+        for count, index in enumerate(reads):
+            dip = (time > (edge_ns(index) + 0.5) * 1e-9) & (time < (edge_ns(index) + CYCLE_NS / 2) * 1e-9)
             if not cycles[index].data >> column & 1:
-                dip = (time > (edge_ns(index) + 0.5) * 1e-9) & (time < (edge_ns(index) + CYCLE_NS / 2) * 1e-9)
                 rbl[dip] = VDD - rbl_drop_v
+            elif droops_v:
+                rbl[dip] = VDD - droops_v[count]
         waves[f"rbl{column}"] = rbl
     return time, waves, cycles
 
@@ -70,8 +73,29 @@ def test_sense_margin_wrong_side_is_negative():
     assert min(sense_margins_mv(time, waves, cycles, VDD)) == pytest.approx(-70, abs=0.5)
 
 
-def test_required_margin_uses_offset_statistics(monkeypatch):
-    print("mean -4 mV and sigma 5 mV need 34 mV")
-    monkeypatch.setattr(access, "SA_MEAN_OFFSET_MV", -4.0)
-    monkeypatch.setattr(access, "SA_SIGMA_MV", 5.0)
-    assert access.required_margin_mv() == pytest.approx(34.0)
+def test_required_margin_from_offset_limit():
+    print("six times the 10 mV sigma limit and the 15 mV mean bound need 75 mV")
+    assert access.REQUIRED_MARGIN_MV == pytest.approx(75.0)
+
+
+def test_sequence_reads_one_right_after_writes_of_both_data():
+    print("each column reads a 1 right after a write of 0 and right after a write of 1")
+    cycles = access_sequence()
+    after = [cycles[index - 1].data for index, cycle in enumerate(cycles)
+             if cycle.operation == "read" and cycle.data == access.ONES and cycles[index - 1].operation == "write"]
+    assert sorted(after) == [access.ZEROS, access.ONES]
+
+
+@pytest.mark.parametrize("droops, worst", [([0, 0.04, 0, 0.01, 0], 40.0), ([0, 0.01, 0, 0.04, 0], 40.0)])
+def test_droop_is_largest_after_a_write(droops, worst):
+    print(f"RBL of the reads of 1 sags {droops} V: the worst droop after a write is {worst} mV")
+    time, waves, cycles = synthetic([1.5] * 5, droops_v=droops)
+    assert max(access.droops_after_write_mv(time, waves, cycles, VDD)) == pytest.approx(worst, abs=0.5)
+
+
+def test_droop_needs_a_read_after_a_write():
+    print("a sequence with no read of a 1 right after a write raises")
+    time, waves, cycles = synthetic([1.5] * 5)
+    reads_only = [cycle if cycle.operation != "write" else access.Cycle("idle") for cycle in cycles]
+    with pytest.raises(ValueError):
+        access.droops_after_write_mv(time, waves, reads_only, VDD)
