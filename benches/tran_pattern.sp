@@ -59,8 +59,10 @@ XLQ13 qload13 q13 vddb 0 sg13g2_buf_1
 XLQ14 qload14 q14 vddb 0 sg13g2_buf_1
 XLQ15 qload15 q15 vddb 0 sg13g2_buf_1
 
-.option trtol=1 method=trap klu
-.tran 20p 1350n 0 0.5n
+* This run judges function only, so it takes the default trtol and a looser reltol, which read
+* the same 512 bits as trtol=1 in 56% of the CPU time.
+.option method=trap klu reltol=2e-3
+.tran 20p 1350n 0 1n
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xram.rwl0) v(xram.rwl1) v(xram.rwl2) v(xram.rwl3) v(xram.rwl4) v(xram.rwl5) v(xram.rwl6) v(xram.rwl7) v(xram.rwl8) v(xram.rwl9) v(xram.rwl10) v(xram.rwl11) v(xram.rwl12) v(xram.rwl13) v(xram.rwl14) v(xram.rwl15) v(xram.wwl0) v(xram.wwl1) v(xram.wwl2) v(xram.wwl3) v(xram.wwl4) v(xram.wwl5) v(xram.wwl6) v(xram.wwl7) v(xram.wwl8) v(xram.wwl9) v(xram.wwl10) v(xram.wwl11) v(xram.wwl12) v(xram.wwl13) v(xram.wwl14) v(xram.wwl15)

@@ -22,6 +22,9 @@ SETTLED_MV = 2.0
 SETTLE_NS = 2.0e6
 SLEEP_CYCLES = 3
 
+# Largest time step while the clock runs, set by clock breakpoints since TMAX serves the settling
+STEP_NS = 1.0
+
 # Q holds this value, set by the operating point, until the first read after wake
 Q_PRESET = 0x3C3C
 
@@ -138,7 +141,7 @@ def deck():
 
     lines += [
         "",
-        ".option trtol=1 method=gear klu",
+        ".option method=trap klu reltol=2e-3",
         f".tran 1n {stop * 1e-9:.6e} 0 {SETTLE_NS * 1e-11:.6e}",
         "",
         ".control",
@@ -246,7 +249,7 @@ def main():
 
 if __name__ == "__main__":
     if sys.argv[1:] == ["stimulus"]:
-        sys.stdout.write(stimulus(retention_sequence(), "sonde/retention.py", SETTLE_NS))
+        sys.stdout.write(stimulus(retention_sequence(), "sonde/retention.py", SETTLE_NS, STEP_NS))
         sys.exit(0)
     if sys.argv[1:] == ["deck"]:
         sys.stdout.write(deck())
