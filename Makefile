@@ -1,10 +1,11 @@
 # sonde-ram build and sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG = signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff pending generated pattern bench clean
+.PHONY: test unit signoff pending generated layout pattern bench clean
 
 test: unit signoff pending
 
@@ -27,6 +28,10 @@ generated:
 	$(PYTHON) -m sonde.sequence initial > benches/initial_state.sp
 	$(PYTHON) -m sonde.retention stimulus > benches/retention_stimulus.sp
 	$(PYTHON) -m sonde.retention deck > benches/tran_retention.sp
+
+# Drawn cell tile and array, written to build/gds (needs the klayout module)
+layout:
+	$(PYTHON_EXE) layout/sonde_array.py
 
 # The main job: the checkerboard pattern on the whole macro at one corner
 pattern:
