@@ -24,21 +24,23 @@ VIA1 = (19, 0)
 NWELL = (31, 0)
 
 # Cell and tap pitch (um)
+# Magic merges Via1 cuts that stand exactly 0.22 um apart into one cut, so the cell is 10 nm
+# wider than its seven Metal2 tracks need, to keep the bitline vias of mirrored columns 0.23 um apart.
 WIDTH = 2.88
 HEIGHT = 2.885
 TAP_WIDTH = 0.6
 
-# Metal2 track centres across a cell, one column each
+# Metal2 track centres across a cell
 TRACKS = {"wbl": 0.21, "ref": 1.03, "rbl": 1.85, "wblb": 2.67}
 SHIELDS = (0.62, 1.44, 2.26)
 
-# Wordline and storage node wires (centre y, um)
+# Wordline and storage node wires, centres (um)
 RWL_Y = 0.39
 WWL_Y = 1.13
 Q_POINT = (1.205, 1.905)
 QB_POINT = (1.705, 2.245)
 
-# Read-port via from the RBL contact pad up to the RBL track
+# Read-port via up to the RBL track
 RBL_VIA = (1.85, 0.76)
 
 
@@ -67,21 +69,21 @@ def label(cell, layer, text, x, y):
 def draw_bitcell(layout):
     cell = layout.create_cell("sonde_bitcell")
 
-    # Read port: VSS | RDQB (gate QB) | rx | RDWL (gate RWL) | RBL, W 0.3
+    # Draw the read port: VSS | RDQB (gate QB) | rx | RDWL (gate RWL) | RBL
     # Its VSS end runs down to a contact on the row edge, shared with the mirrored row.
     rectangle(cell, ACTIV, 0.75, 0.61, 1.87, 0.91)
     rectangle(cell, ACTIV, 0.72, -0.15, 1.02, 0.61)
     contact(cell, 0.87, 0.0)
     contact(cell, 1.72, 0.76)
 
-    # Latch NMOS and write port: WBL | ACQ | Q | PDQ | VSS | PDQB | QB | ACQB | WBLB, W 0.15
-    # Contacts sit on 0.3 um widenings kept 0.07 um from the gates.
+    # Draw the NMOS strip: WBL | ACQ | Q | PDQ | VSS | PDQB | QB | ACQB | WBLB
+    # Each contact sits on a 0.3 um widening kept 0.07 um from the gates (Gat.d).
     rectangle(cell, ACTIV, 0.15, 1.46, 2.73, 1.61)
     for x in (0.3, 0.87, 1.44, 2.01, 2.58):
         rectangle(cell, ACTIV, x - 0.15, 1.385, x + 0.15, 1.685)
         contact(cell, x, 1.535)
 
-    # Latch PMOS: Q | PUQ | VDDA | PUQB | QB, W 0.15, widened downwards at the contacts
+    # Draw the PMOS strip: Q | PUQ | VDDA | PUQB | QB
     # The VDDA source runs up to a contact on the row edge, shared with the mirrored row.
     rectangle(cell, ACTIV, 0.35, 2.465, 2.53, 2.615)
     for x in (0.5, 2.38):
@@ -90,36 +92,36 @@ def draw_bitcell(layout):
     rectangle(cell, ACTIV, 1.29, 2.615, 1.59, HEIGHT + 0.15)
     contact(cell, 1.44, HEIGHT)
 
-    # Write access gates, contacted below the NMOS strip on the WWL wire
+    # Contact the access gates to WWL
     for x in (0.585, 2.295):
         rectangle(cell, GATPOLY, x - 0.065, 1.28, x + 0.065, 1.79)
         rectangle(cell, GATPOLY, x - 0.15, 0.98, x + 0.15, 1.28)
         contact(cell, x, WWL_Y)
 
-    # Gate QB: read port, PDQ, and PUQ at L 0.5
+    # Draw gate QB
     rectangle(cell, GATPOLY, 1.09, 0.43, 1.22, 2.285)
     rectangle(cell, GATPOLY, 1.09, 2.095, 1.39, 2.395)
     rectangle(cell, GATPOLY, 0.72, 2.285, 1.22, 2.795)
     contact(cell, 1.24, 2.245)
 
-    # Gate Q: PDQB, and PUQB at L 0.5
+    # Draw gate Q
     rectangle(cell, GATPOLY, 1.66, 1.28, 1.79, 2.285)
     rectangle(cell, GATPOLY, 1.575, 1.755, 1.875, 2.055)
     rectangle(cell, GATPOLY, 1.66, 2.285, 2.16, 2.795)
     contact(cell, 1.725, 1.905)
 
-    # Read wordline gate, contacted below the read port on the RWL wire
+    # Contact the read gate to RWL
     rectangle(cell, GATPOLY, 1.4, 0.54, 1.53, 1.09)
     rectangle(cell, GATPOLY, 1.4, 0.24, 1.7, 0.54)
     contact(cell, 1.55, RWL_Y)
 
-    # Rails and wordlines across the cell
+    # Run rails and wordlines across
     rectangle(cell, METAL1, 0.0, -0.13, WIDTH, 0.13)
     rectangle(cell, METAL1, 0.0, RWL_Y - 0.08, WIDTH, RWL_Y + 0.08)
     rectangle(cell, METAL1, 0.0, WWL_Y - 0.08, WIDTH, WWL_Y + 0.08)
     rectangle(cell, METAL1, 0.0, HEIGHT - 0.13, WIDTH, HEIGHT + 0.13)
 
-    # Bitline and supply pads on the NMOS strip
+    # Drop bitline and VSS vias
     rectangle(cell, METAL1, 0.105, 1.39, 0.38, 1.68)
     rectangle(cell, METAL1, 0.38, 1.39, 0.455, 1.615)
     rectangle(cell, METAL1, 2.5, 1.39, 2.775, 1.72)
@@ -128,31 +130,32 @@ def draw_bitcell(layout):
     via1(cell, TRACKS["wblb"], 1.535)
     via1(cell, 1.44, 1.535)
 
-    # Node Q: NMOS drain, PMOS drain and gate Q
+    # Wire node Q
     rectangle(cell, METAL1, 0.79, 1.405, 0.95, 1.985)
     rectangle(cell, METAL1, 0.5, 1.825, 1.855, 1.985)
     rectangle(cell, METAL1, 0.5, 1.825, 0.66, 2.545)
     rectangle(cell, METAL1, 0.37, 2.385, 0.66, 2.545)
 
-    # Node QB: NMOS drain, PMOS drain and gate QB
+    # Wire node QB
     rectangle(cell, METAL1, 1.88, 1.455, 2.32, 1.615)
     rectangle(cell, METAL1, 2.16, 1.455, 2.32, 2.545)
     rectangle(cell, METAL1, 2.16, 2.385, 2.51, 2.545)
     rectangle(cell, METAL1, 1.11, 2.165, 2.32, 2.325)
 
-    # Read-port pad to RBL, and its twin on REF so that both lines see the same metal
+    # Tie the read port to RBL
+    # REF gets the same pad and via, unconnected below, so that both lines extract alike.
     rectangle(cell, METAL1, 1.59, 0.655, 2.03, 0.865)
     via1(cell, *RBL_VIA)
     rectangle(cell, METAL1, 0.85, 0.655, 1.29, 0.865)
     via1(cell, TRACKS["ref"], 0.76)
 
-    # Bitlines, REF and the VSS shields between them, edge to edge
+    # Run bitlines, REF and VSS shields down
     for x in (*TRACKS.values(), *SHIELDS):
         rectangle(cell, METAL2, x - 0.1, -0.15, x + 0.1, HEIGHT + 0.15)
     for x in SHIELDS:
         via1(cell, x, 0.0)
 
-    # Well and implant of the PMOS pair, shared with the mirrored row
+    # Cover the PMOS pair
     rectangle(cell, NWELL, 0.0, 2.0, WIDTH, 2 * HEIGHT - 2.0)
     rectangle(cell, PSD, 0.17, 2.0, 2.71, 2 * HEIGHT - 2.0)
     return cell
@@ -162,23 +165,23 @@ def draw_tap(layout):
     cell = layout.create_cell("sonde_tap")
     middle = TAP_WIDTH / 2
 
-    # Substrate tie on the VSS rail
+    # Tie the substrate to VSS
     rectangle(cell, ACTIV, middle - 0.15, -0.225, middle + 0.15, 0.225)
     rectangle(cell, PSD, middle - 0.25, -0.3, middle + 0.25, 0.3)
     contact(cell, middle, 0.0)
 
-    # NWell tie on the VDDA rail
+    # Tie the NWell to VDDA
     rectangle(cell, ACTIV, middle - 0.15, HEIGHT - 0.225, middle + 0.15, HEIGHT + 0.225)
     rectangle(cell, NWELL, -0.1, 2.0, TAP_WIDTH + 0.1, 2 * HEIGHT - 2.0)
     contact(cell, middle, HEIGHT)
 
-    # Rails and wordlines carried through
+    # Carry rails and wordlines through
     rectangle(cell, METAL1, 0.0, -0.13, TAP_WIDTH, 0.13)
     rectangle(cell, METAL1, 0.0, RWL_Y - 0.08, TAP_WIDTH, RWL_Y + 0.08)
     rectangle(cell, METAL1, 0.0, WWL_Y - 0.08, TAP_WIDTH, WWL_Y + 0.08)
     rectangle(cell, METAL1, 0.0, HEIGHT - 0.13, TAP_WIDTH, HEIGHT + 0.13)
 
-    # VDDA strap joining the VDDA rails of every row pair
+    # Join the VDDA rails of all rows
     rectangle(cell, METAL2, middle - 0.1, -0.15, middle + 0.1, HEIGHT + 0.15)
     via1(cell, middle, HEIGHT)
     return cell
@@ -201,7 +204,7 @@ def column_origins():
         cells.append(x)
         x += WIDTH
     taps.append(x)
-    return cells, taps, x + TAP_WIDTH
+    return cells, taps
 
 
 def track_x(column_left, column, name):
@@ -215,9 +218,9 @@ def row_y(row, offset):
 
 def draw_array(layout, bitcell, tap):
     top = layout.create_cell("sonde_array")
-    cells, taps, _ = column_origins()
+    cells, taps = column_origins()
 
-    # Cells and taps, mirrored column to column and row to row
+    # Place cells and taps, mirrored column to column and row to row
     for row in range(ROWS):
         mirror_y = row % 2 == 1
         y = (row + 1) * HEIGHT if mirror_y else row * HEIGHT
@@ -227,7 +230,7 @@ def draw_array(layout, bitcell, tap):
         for left in taps:
             place(top, tap, left, y, False, mirror_y)
 
-    # Ports
+    # Label the ports
     edge = ROWS * HEIGHT - 0.05
     for column, left in enumerate(cells):
         for name in ("rbl", "ref", "wbl", "wblb"):
@@ -245,7 +248,7 @@ def draw_tile(layout, bitcell, tap):
     place(top, tap, 0.0, 0.0, False, False)
     place(top, bitcell, TAP_WIDTH, 0.0, False, False)
 
-    # Ports
+    # Label the ports
     for name in ("rbl", "wbl", "wblb"):
         label(top, METAL2_LABEL, name, TAP_WIDTH + TRACKS[name], HEIGHT / 2)
     label(top, METAL1_LABEL, "rwl", TAP_WIDTH / 2, RWL_Y)

@@ -141,5 +141,6 @@ edge that registered it.
 | `benches/` | ngspice testbenches, one a behaviour, named by analysis; `*_stimulus.sp`, `initial_state.sp` and `tran_retention.sp` are written by the `sonde` modules (`make generated`) |
 | `sonde/` | Measurements: butterfly SNM, PSD integration, latch noise, pattern, access and retention checks |
 | `tests/` | Unit tests of the measurements, their input cases and the planted faults |
-| `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `layout/` | The drawn bitcell, its tile and the array (`make layout` writes `build/gds/`), and the plot of the array |
+| `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `doc/` | Design review findings and design failures |
