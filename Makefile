@@ -3,17 +3,26 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG = signoff/sonde_ram.toml
+CONFIGS = signoff/sonde_array.toml signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff pending generated layout pattern bench clean
+.PHONY: test unit rules signoff pending generated layout pattern bench clean
 
-test: unit signoff pending
+test: unit layout rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest
 
-signoff:
-	signoff run $(CONFIG)
+# Own measurement of LU.b and the wide-line spacing on the drawn GDS
+rules: layout
+	$(PYTHON) layout/check_rules.py build/gds/sonde_bitcell_tile.gds build/gds/sonde_array.gds
+
+# Every configuration runs whole, and a failing one fails the target after the others have run
+signoff: layout
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"

@@ -126,16 +126,17 @@ def wide_spaces(layout, top, rule):
     """Spaces beside lines wider than the rule's width over a parallel run above its run.
 
     Returns (smallest space in um, or None where no such space lies within twice the rule,
-    number of spaces below the rule).
+    number of spaces below the rule, number of wide line parts).
     """
     metal = shapes(layout, top, METALS[rule.layer])
     if metal.is_empty():
-        return None, 0
+        return None, 0, 0
     dbu = layout.dbu
     half = round((rule.width_um + GRID_UM) / 2 / dbu)
-    wide_edges = metal.sized(-half).sized(half).edges() & metal.edges()
+    wide = metal.sized(-half).sized(half)
+    wide_edges = wide.edges() & metal.edges()
     if wide_edges.is_empty():
-        return None, 0
+        return None, 0, 0
 
     run = round(rule.run_um / dbu) + 1
     pairs = metal.space_check(round(2 * rule.space_um / dbu), False, db.Region.Projection, None, run, None)
@@ -147,7 +148,7 @@ def wide_spaces(layout, top, rule):
         space = pair.distance() * dbu
         smallest = space if smallest is None else min(smallest, space)
         violations += space < rule.space_um - dbu / 2
-    return smallest, violations
+    return smallest, violations, wide.count()
 
 
 def check(path):
@@ -165,10 +166,13 @@ def check(path):
     failures += distance > TIE_DISTANCE_UM
 
     for rule in WIDE_RULES:
-        smallest, violations = wide_spaces(layout, top, rule)
+        smallest, violations, lines = wide_spaces(layout, top, rule)
+        if not lines:
+            print(f"{top.name}: {rule.name}: no {rule.layer} line wider than {rule.width_um:g} um")
+            continue
         if smallest is None:
-            print(f"{top.name}: {rule.name}: no space within {2 * rule.space_um:g} um beside a {rule.layer} line "
-                  f"wider than {rule.width_um:g} um over a run above {rule.run_um:g} um")
+            print(f"{top.name}: {rule.name}: {lines} {rule.layer} lines wider than {rule.width_um:g} um, none with "
+                  f"a space under {2 * rule.space_um:g} um over a run above {rule.run_um:g} um")
             continue
         print(f"{top.name}: {rule.name}: smallest space {smallest:.3f} um (at least {rule.space_um:g}), "
               f"{violations} below it")

@@ -90,7 +90,8 @@ def test_wide_line_space(name, width, length, space, run, violations, wide_left)
     print(f"{name}: line {width} um wide, neighbour at {space} um over {run} um, wide line "
           f"{'left' if wide_left else 'right'}: {violations} violations")
     layout, top = wide_pair(check_rules.METALS[one.layer], width, length, space, run, wide_left)
-    smallest, found = check_rules.wide_spaces(layout, top, one)
+    smallest, found, lines = check_rules.wide_spaces(layout, top, one)
+    assert lines == (0 if width <= one.width_um else 1)
     if violations is None:
         assert smallest is None and found == 0
     else:
@@ -102,7 +103,8 @@ def test_smallest_space_is_the_nearer_neighbour():
     print("neighbours at 0.25 and 0.23 um on either side of a wide Metal2 line: smallest 0.23 um")
     layer = check_rules.METALS["Metal2"]
     layout, top = layout_with([(layer, 0, 0, 0.2, 3), (layer, 0.45, 0, 0.95, 3), (layer, 1.18, 0, 1.38, 3)])
-    smallest, found = check_rules.wide_spaces(layout, top, rule("M2.e"))
+    smallest, found, lines = check_rules.wide_spaces(layout, top, rule("M2.e"))
+    assert lines == 1
     assert smallest == pytest.approx(0.23, abs=0.001)
     assert found == 1
 
