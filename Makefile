@@ -6,7 +6,7 @@ CONFIG = signoff/sonde_ram.toml
 CONFIGS = signoff/sonde_array.toml signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit rules signoff pending generated layout pattern bench clean
+.PHONY: test unit rules signoff pending generated layout crossings pattern bench clean
 
 test: unit layout rules signoff pending
 
@@ -41,6 +41,11 @@ generated:
 # Drawn cell tile and array, written to build/gds (needs the klayout module)
 layout:
 	$(PYTHON_EXE) layout/sonde_array.py
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# writes doc/crossings.rst
+crossings: layout
+	$(PYTHON) -m sonde.crossings
 
 # The main job: the checkerboard pattern on the whole macro at one corner
 pattern:
