@@ -60,8 +60,8 @@ XLQ14 qload14 q14 vddb 0 sg13g2_buf_1
 XLQ15 qload15 q15 vddb 0 sg13g2_buf_1
 
 * This run judges function only, so it takes the default trtol and a looser reltol, which read
-* the same 16 bits as trtol=1 in 68% of the CPU time.
-.option method=trap klu reltol=2e-3
+* the same 16 bits as trtol=1. Gear, since the trapezoidal rule stalled on VREF with them.
+.option method=gear klu reltol=2e-3
 .tran 20p 170n 0 1n
 
 .control

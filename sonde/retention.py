@@ -141,7 +141,7 @@ def deck():
 
     lines += [
         "",
-        ".option method=trap klu reltol=2e-3",
+        ".option method=gear klu reltol=2e-3",
         f".tran 1n {stop * 1e-9:.6e} 0 {SETTLE_NS * 1e-11:.6e}",
         "",
         ".control",
