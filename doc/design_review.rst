@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan of sonde-ram was reviewed before any design work by reading and hand calculation, and a
-second set of cases was raised against the plan later. No circuit was simulated in either review.
-Each finding below is kept with the case that fails, how severe it is, what was done, and the test
-or run that now covers it. The figures that the runs give are in the README.
+second set of cases was raised against the plan later. A second review round (R7 to R19) looked at
+the landed schematic macro and at the plan for the drawn array, the model and the self-test
+controller. Each finding below is kept with the case that fails, how severe it is, what was done,
+and the test or run that now covers it. The figures that the runs give are in the README.
 
 Findings on the plan
 --------------------
@@ -47,8 +48,9 @@ Findings on the plan
      - VDDA at ss and sf, -40 C, 1.08 V against the retention current at ff, 85 C, 1.32 V. A series
        diode clamp makes VDDA follow VDD, so it cannot meet both rows.
      - high
-     - A diode stack from VSS sets the gate of an NMOS follower from VDD to VDDA, so VDDA hardly
-       moves with VDD.
+     - A diode stack from VSS sets the gate of an NMOS follower from VDD to VDDA. Its bias chain
+       runs from VDD with little headroom, so VDDA still moves with VDD (0.19 V at tt between 1.08
+       and 1.32 V in the landed clamp), but far less than with a series clamp.
      - retention bench at both supplies at every corner, with the current at ff, 85 C, 1.32 V;
        clamp and cell_leakage benches
    * - R5
@@ -64,9 +66,8 @@ Findings on the plan
    * - R6
      - The whole CI run on 8 cores took over 40 minutes in the plan's own estimate.
      - medium
-     - Retention loads its pattern from the operating point, every transient has a TMAX, trtol=1
-       and Gear integration with KLU, and each whole-macro bench sets its time-out from a
-       measured run.
+     - Retention loads its pattern from the operating point, every transient has a TMAX, and each
+       whole-macro bench sets its time-out from a measured run. See R16 for the later cuts.
      - CPU time of every bench at tt and the wall time of CI, recorded with each change
 
 Cases raised later
@@ -101,11 +102,9 @@ Cases raised later
        about a fifth of the columns misread a 0 while every nominal run passes.
      - high
      - The access bench reads RBL minus REF in every column just before SAE for both data and
-       gives no access time unless the smallest difference exceeds the sense amplifier's worst
-       mean offset plus 6 sigma from the sa_offset bench.
-     - access bench, ``sense_margin_mv`` (in ``signoff run signoff/sonde_ram.toml`` the smallest
-       margin was 117 mV against 60.9 mV required, from a mean offset of -3.25 mV and a sigma of
-       9.61 mV at ff)
+       gives no access time unless the smallest difference exceeds six times the specification's
+       offset sigma limit plus the design's mean-offset bound, 75 mV (see R9).
+     - access bench, ``sense_margin_mv``
    * - 4
      - Write margin is never simulated with mismatch. One weak access device in 512 makes half
        the macros unwritable at sf, -40 C.
@@ -120,3 +119,113 @@ Cases raised later
      - CLK is held low for 2 ms while VDDA settles from the operating point of the sleeping macro,
        then three clock cycles run in sleep before the wake edge.
      - retention bench
+
+Findings on the landed macro and the drawn array
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7
+     - The clamp under its own mismatch at ff, 85 C, 1.08 V. VDDA had a sigma near 16 mV from the
+       minimum stack and replica NMOS, so mean - 3 sigma fell below 0.6 V. One clamp serves the
+       macro, so this is yield.
+     - high
+     - CLAMP_FIX
+     - clamp bench with 30 fixed-seed samples, project row clamp_mismatch
+   * - R8
+     - The extracted array in the macro runs. ngspice only warns of an ``.ic`` on a missing node and
+       drops it, so an array that lost the names q_R_C and qb_R_C would start its latches
+       metastable and stall the run.
+     - high
+     - LVS of the array matches in full, so the extracted nets keep the schematic's names. The
+       sign-off command's deck runner gives no figure for a run whose log has that warning. A
+       one-off run of a deck with an ``.ic`` on a missing node gave no figure. The project writes
+       no test of its own for this, because the check is the sign-off command's.
+     - every whole-macro run (pattern, access, retention, sleep_entry, power) on the extracted
+       array
+   * - R9
+     - REF against RBL after extraction. About 10 mV of offset follows each fF of difference, and
+       a kit wire load on REF follows the capacitance corner where the extracted RBL does not.
+     - high
+     - REF is drawn beside RBL through the array with the same neighbours (a VSS shield on both
+       sides at the same space), so both extract alike. The REF dummy in the sense amplifier
+       matches 16 drawn read-port drains. The offset bench loads RBL and REF with the wire
+       capacitance read from the extracted array. The access margin threshold is 75 mV, from the
+       specification's offset limit.
+     - layout extraction (rbl0 25.98 fF, ref0 26.10 fF); project row ref_match; sa_offset at
+       every corner
+   * - R10
+     - The power bench with the macro broken. A slip that stops writes lowers the power and
+       passes, and the VREF source's current was not counted.
+     - medium
+     - The power run checks every read and every wordline before it gives the power, and adds
+       the VREF source's power.
+     - power bench; tests/test_power.py has a wrong read that gives no figure
+   * - R11
+     - A read of a 1 right after a write to the same column, once drawn. A write bitline falling
+       after the precharge lets go couples into the floating RBL.
+     - high
+     - RBL has a VSS shield beside it on both sides in the drawn column. The access bench reads a 1
+       right after writes of both data to other rows of the same columns.
+     - access bench, ``rbl_droop_mv`` on the extracted array
+   * - R12
+     - The bitcell judged alone breaks LU.a and LU.b and leaves its bodies untied in LVS.
+     - high
+     - The drawn cell is judged as a one-cell tile with its tie column, whose schematic is one
+       bitcell. The inverter has its own file, included by the bitcell's and listed.
+     - drc and lvs of sonde_bitcell_tile and sonde_array in signoff/sonde_array.toml; hold_snm on
+       the extracted tile
+   * - R13
+     - The circuit fault that must move the model. A slower SAE path moves the model and its
+       transistor reference alike, so the agreement row alone catches nothing.
+     - medium
+     - The model will also print its read margin and access time, held by project rows at every
+       corner. Not built yet.
+     - open, listed in signoff/pending (model, fault_model)
+   * - R14
+     - The logic fault "a down element counts up" leaves every verdict of the self-test bench
+       right.
+     - medium
+     - The self-test bench will compare the controller's trace with a reference March C- sequence.
+       Not built yet.
+     - open, listed in signoff/pending (march_controller, fault_logic)
+   * - R15
+     - The layout fault "a tap column left out" leaves LVS matched and LU.b unflagged at this pitch.
+     - medium
+     - The planted layout fault leaves out one read-port via to RBL, which LVS catches at any pitch.
+     - [[fault]] tests/faults/layout_rbl_via.patch, fails = "lvs"
+   * - R16
+     - The whole CI run on a 2-core machine. The schematic run took 347 CPU minutes, so the drawn
+       array, the model and the flow would take CI past 120 minutes there.
+     - high
+     - Function-only runs take the default trtol and a looser reltol, the retention run bounds its
+       step by clock breakpoints, the offset bench bisects in one run, the planted sense amplifier
+       fault reruns 30 samples at one corner, retention runs once at ff and 1.32 V, and .ci/run
+       prints its CPU time. CPU_FIGURES
+     - doc/simulation_time.rst; the CPU time printed at the end of every CI run
+   * - R17
+     - The model fault planted where the model's block runs cannot see it.
+     - medium
+     - The slip will be planted inside a listed schematic block that the block runs instantiate.
+       Not built yet.
+     - open, listed in signoff/pending (fault_model)
+   * - R18
+     - The layout fault as a patch to the layout script. The sign-off command builds nothing, so
+       the copy would keep the unpatched GDS.
+     - medium
+     - The fault's entry gives build = "make layout", and the script writes its GDS by a path
+       relative to the project.
+     - [[fault]] in signoff/sonde_array.toml
+   * - R19
+     - The self-test multiplexer's functional leg is never driven by any check.
+     - medium
+     - The self-test bench will write and read every word through the functional leg. Not built
+       yet.
+     - open, listed in signoff/pending (march_controller)
