@@ -1,18 +1,25 @@
 * sonde-ram sense amplifier offset testbench
 
+* wire loads, replaced by the extracted values
+.param c_rbl_wire=3.9f
+.param c_ref_wire=3.9f
+
+* cycle
 .param tper=20n
 .param tsae=1.5n
-.param nramp=40
-.param dstep=2.5m
-.param dstart=-50m
 .param dsense=60m
-.param tramp={10n + (nramp - 1)*tper + 5n}
-.param tdelay={10n + nramp*tper}
-.param tstop={10n + (nramp + 2)*tper}
 
-* supplies
+* trial start
+* The first run starts with the column discharged and simulates three reads. Each bisection
+* trial then starts from an operating point with the column precharged (settled = 1), so CLK can
+* rise after 1 ns. The tail node then starts at its idle level, as in a read after idle cycles.
+.param settled=0
+.param tfirst={settled ? 1n : tper/2}
+
+* supplies, the sense amplifier's own for its energy
 VDD vdd 0 {vdd}
 VSS vss 0 0
+VDDSA vdd_sa 0 {vdd}
 
 * reference through 1 kOhm of poly, with the top-level decoupling
 VREF vref_source 0 {vdd - 0.12}
@@ -20,94 +27,141 @@ XRREF vref_source vref 0 rppd w=0.5e-6 l=2e-6
 XCREF vref vss cap_cmim w=25.8u l=25.8u
 
 * RBL precharge supply
-* The ramp rises by dstep a cycle as the precharge samples it at each CLK rise. Two cycles
-* of -60 mV and +60 mV follow for the sense delay and kickback in both directions.
-VPRE vpre 0 PWL(0 {vdd - 0.12 + dstart - dstep/2}
-+ {tramp} {vdd - 0.12 + dstart + (nramp - 1)*dstep + dstep/4}
-+ {tdelay - 9n} {vdd - 0.12 + dstart + (nramp - 1)*dstep + dstep/4}
-+ {tdelay - 8n} {vdd - 0.12 - dsense}
-+ {tdelay + tper - 9n} {vdd - 0.12 - dsense}
-+ {tdelay + tper - 8n} {vdd - 0.12 + dsense})
+* VPRE sets the input difference of a bisection trial. In the first run VSTEP lowers it by
+* 2 dsense for the second of three reads, after any bisection trial has ended.
+VPRE vpre_dc 0 {vdd - 0.12 + dsense}
+VSTEP vpre vpre_dc PWL(0 0 {tper + 2n} 0 {tper + 3n} {-2*dsense} {2*tper + 2n} {-2*dsense} {2*tper + 3n} 0)
 
 * clock and sense enable
-VCLK clk_source 0 PULSE({vdd} 0 0 100p 100p {tper/2 - 100p} {tper})
+VCLK clk_source 0 PULSE(0 {vdd} {tfirst} 100p 100p {tper/2 - 100p} {tper})
 RCLK clk_source clk_in 100
 XCLKBUF pch_b clk_in vdd vss sg13g2_buf_1
-VSAE sae_source 0 PULSE(0 {vdd} {10n + tsae} 100p 100p {tper/2 - tsae - 100p} {tper})
+VSAE sae_source 0 PULSE(0 {vdd} {tfirst + tsae} 100p 100p {tper/2 - tsae - 100p} {tper})
 RSAE sae_source sae_in 100
 XSAEBUF sae sae_in vdd vss sg13g2_buf_1
 
 * column under test
 XPRE rbl ref vref pch_b vss vpre vss sonde_precharge
-XSA rbl ref sae q vdd vss sonde_sense_amp
+XSA rbl ref sae q vdd_sa vss sonde_sense_amp
 XQBUF q_out q vdd vss sg13g2_buf_1
 
-* RBL load with wordlines low and alternate data
-XCELL0 rbl vss vss vss vss q0 qb0 vdd vss sonde_bitcell
-XCELL1 rbl vss vss vss vss q1 qb1 vdd vss sonde_bitcell
-XCELL2 rbl vss vss vss vss q2 qb2 vdd vss sonde_bitcell
-XCELL3 rbl vss vss vss vss q3 qb3 vdd vss sonde_bitcell
-XCELL4 rbl vss vss vss vss q4 qb4 vdd vss sonde_bitcell
-XCELL5 rbl vss vss vss vss q5 qb5 vdd vss sonde_bitcell
-XCELL6 rbl vss vss vss vss q6 qb6 vdd vss sonde_bitcell
-XCELL7 rbl vss vss vss vss q7 qb7 vdd vss sonde_bitcell
-XCELL8 rbl vss vss vss vss q8 qb8 vdd vss sonde_bitcell
-XCELL9 rbl vss vss vss vss q9 qb9 vdd vss sonde_bitcell
-XCELL10 rbl vss vss vss vss q10 qb10 vdd vss sonde_bitcell
-XCELL11 rbl vss vss vss vss q11 qb11 vdd vss sonde_bitcell
-XCELL12 rbl vss vss vss vss q12 qb12 vdd vss sonde_bitcell
-XCELL13 rbl vss vss vss vss q13 qb13 vdd vss sonde_bitcell
-XCELL14 rbl vss vss vss vss q14 qb14 vdd vss sonde_bitcell
-XCELL15 rbl vss vss vss vss q15 qb15 vdd vss sonde_bitcell
-XCRBL rbl vss cparasitic c=4f
+* RBL load with wordlines low and alternate data held
+XCELL0 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL1 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL2 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL3 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL4 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL5 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL6 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL7 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL8 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL9 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL10 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL11 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL12 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL13 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+XCELL14 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
+XCELL15 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
 
-* REF wire
-XCREFWIRE ref vss cparasitic c=4f
+* wire loads
+* Plain capacitors, because the extracted wire capacitance does not scale at the cap corners.
+CRBLWIRE rbl vss {c_rbl_wire}
+CREFWIRE ref vss {c_ref_wire}
 
 * initial state
-* RBL starts fully discharged, as after a read of 0, and REF 0.3 V low, more than a kickback
-* leaves, so the first precharge shows the settling of both.
-.ic v(rbl)=0 v(ref)={vdd - 0.42} v(xsa.qb)={vdd} v(q)=0
-.ic v(q0)=0 v(qb0)={vdd} v(q1)={vdd} v(qb1)=0 v(q2)=0 v(qb2)={vdd} v(q3)={vdd} v(qb3)=0
-.ic v(q4)=0 v(qb4)={vdd} v(q5)={vdd} v(qb5)=0 v(q6)=0 v(qb6)={vdd} v(q7)={vdd} v(qb7)=0
-.ic v(q8)=0 v(qb8)={vdd} v(q9)={vdd} v(qb9)=0 v(q10)=0 v(qb10)={vdd} v(q11)={vdd} v(qb11)=0
-.ic v(q12)=0 v(qb12)={vdd} v(q13)={vdd} v(qb13)=0 v(q14)=0 v(qb14)={vdd} v(q15)={vdd} v(qb15)=0
+* The first run starts with RBL fully discharged, as after a read of 0, and REF 0.3 V low, more
+* than a kickback leaves, so its first precharge shows the settling of both. VREF is held at its
+* source level in the operating point, because the precharge is already on there.
+.ic v(rbl)={settled ? vdd - 0.12 : 0} v(ref)={settled ? vdd - 0.12 : vdd - 0.42}
+.ic v(vref)={vdd - 0.12} v(q)=0 v(xsa.qb)={vdd}
 
-.option trtol=1 method=gear
-.tran 10p {tstop} 0 0.5n
+* A guess at the sense amplifier's reset state saves most of the operating point's iterations.
+.nodeset v(xsa.tail)={vdd - 0.45} v(xsa.dp)={vdd} v(xsa.dn)={vdd} v(xsa.outa)={vdd} v(xsa.outb)={vdd}
 
-* first precharge settling to 2 mV
-.meas tran t_rbl when v(rbl)={vdd - 0.12 + dstart - dstep/2 + dstep/20 - 2m} rise=last from=0 to=9.9n
-.meas tran t_ref when v(ref)={vdd - 0.12 - 2m} rise=last from=0 to=9.9n
-.meas tran rbl_settle_ns param='t_rbl*1e9'
-.meas tran ref_settle_ns param='t_ref*1e9'
+.option trtol=1 method=gear noinit
 
-* switching point
-* A flip in the first cycle, or none in the ramp, leaves t_flip unmeasured and fails the run.
-.meas tran t_flip when v(q)={vdd/2} rise=1 from=14n to={tdelay}
-.meas tran offset_mv param='1000*(dstart + (floor((t_flip - 10n)/tper) - 0.5)*dstep)'
+.control
+save v(vdd) v(vref_source) v(vpre) v(clk_source) v(rbl) v(ref) v(pch_b) v(sae) v(q) v(xsa.outa) v(xsa.outb)
+save i(vddsa)
 
-* kickback at 60 mV each way
-* Each difference is taken from before SAE to the start of regeneration. Their mean cancels
-* the part that follows the sign of the input.
-.meas tran rbl_before_low find v(rbl) at={tdelay + tsae}
-.meas tran ref_before_low find v(ref) at={tdelay + tsae}
-.meas tran rbl_regen_low find v(rbl) when v(xsa.outb)={0.8*vdd} fall=1 from={tdelay}
-.meas tran ref_regen_low find v(ref) when v(xsa.outb)={0.8*vdd} fall=1 from={tdelay}
-.meas tran rbl_before_high find v(rbl) at={tdelay + tper + tsae}
-.meas tran ref_before_high find v(ref) at={tdelay + tper + tsae}
-.meas tran rbl_regen_high find v(rbl) when v(xsa.outa)={0.8*vdd} fall=1 from={tdelay + tper}
-.meas tran ref_regen_high find v(ref) when v(xsa.outa)={0.8*vdd} fall=1 from={tdelay + tper}
-.meas tran kick_rbl_mv param='500*(rbl_regen_low - rbl_before_low + rbl_regen_high - rbl_before_high)'
-.meas tran kick_ref_mv param='500*(ref_regen_low - ref_before_low + ref_regen_high - ref_before_high)'
-.meas tran kick_diff_mv param='kick_rbl_mv - kick_ref_mv'
+* run three reads, 1, 0 and 1, as in the macro
+tran 10p 70n 0 0.5n
+let vsup = v(vdd)[0]
+let half = vsup/2
+let high = 0.8*vsup
+let start = 0.05*vsup
+let tend = time[length(time) - 1]
+let vref_level = v(vref_source)[0]
+let dhigh = v(vpre)[0] - vref_level
 
-* sense delay at 60 mV
-.meas tran t_sae_fall when v(sae)={vdd/2} rise={nramp + 1}
-.meas tran t_q_fall when v(q)={vdd/2} fall=1 from={tdelay}
-.meas tran t_sae_rise when v(sae)={vdd/2} rise={nramp + 2}
-.meas tran t_q_rise when v(q)={vdd/2} rise=1 from={tdelay + tper}
-.meas tran sense_fall_ns param='(t_q_fall - t_sae_fall)*1e9'
-.meas tran sense_rise_ns param='(t_q_rise - t_sae_rise)*1e9'
+* measure the first precharge to 2 mV, up to the clock edge
+meas tran t_edge when v(clk_source)=$&start rise=1
+let level = v(vpre)[0] - 2e-3
+meas tran t_rbl when v(rbl)=$&level rise=last from=0 to=$&t_edge
+let level = v(vref_source)[0] - 2e-3
+meas tran t_ref when v(ref)=$&level rise=last from=0 to=$&t_edge
+let rbl_settle_ns = t_rbl*1e9
+let ref_settle_ns = t_ref*1e9
+
+* measure the sense delay and kickback of the reads that follow a read
+meas tran t_sae_low when v(sae)=$&half rise=2
+meas tran t_sae_high when v(sae)=$&half rise=3
+meas tran t_q_fall when v(q)=$&half fall=1
+meas tran t_q_rise when v(q)=$&half rise=2
+let sense_fall_ns = (t_q_fall - t_sae_low)*1e9
+let sense_rise_ns = (t_q_rise - t_sae_high)*1e9
+meas tran t_start_low when v(sae)=$&start rise=2
+meas tran t_start_high when v(sae)=$&start rise=3
+meas tran rbl_before_low find v(rbl) at=$&t_start_low
+meas tran ref_before_low find v(ref) at=$&t_start_low
+meas tran rbl_before_high find v(rbl) at=$&t_start_high
+meas tran ref_before_high find v(ref) at=$&t_start_high
+meas tran rbl_regen_low find v(rbl) when v(xsa.outb)=$&high fall=1 from=$&t_start_low
+meas tran ref_regen_low find v(ref) when v(xsa.outb)=$&high fall=1 from=$&t_start_low
+meas tran rbl_regen_high find v(rbl) when v(xsa.outa)=$&high fall=1 from=$&t_start_high
+meas tran ref_regen_high find v(ref) when v(xsa.outa)=$&high fall=1 from=$&t_start_high
+
+* Kickback is averaged over both reads, which cancels the part that follows the input.
+let kick_rbl_mv = 500*(rbl_regen_low - rbl_before_low + rbl_regen_high - rbl_before_high)
+let kick_ref_mv = 500*(ref_regen_low - ref_before_low + ref_regen_high - ref_before_high)
+let kick_diff_mv = kick_rbl_mv - kick_ref_mv
+
+* take the energy of one read and its reset from the last two cycles
+meas tran t_read_low when v(pch_b)=$&half rise=2
+meas tran charge integ i(vddsa) from=$&t_read_low to=$&tend
+let sa_energy_fj = -0.5e15*charge*vsup
+print rbl_settle_ns ref_settle_ns sense_fall_ns sense_rise_ns
+print kick_rbl_mv kick_ref_mv kick_diff_mv sa_energy_fj
+
+* bisect the input difference between the levels of the reads
+* Nine halvings of 120 mV leave 0.23 mV. Values that must outlive a trial's plot are kept as
+* shell variables, and each trial only alters VPRE, so the sample keeps its mismatch.
+set hi = "$&dhigh"
+let dlow = -dhigh
+set lo = "$&dlow"
+set vsup = "$&vsup"
+set vref_level = "$&vref_level"
+alterparam settled = 1
+reset
+repeat 9
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  let level = $vref_level + $mid
+  alter vpre dc = $&level
+  tran 10p 10.5n 0 0.5n
+  let last = length(v(q)) - 1
+  if abs(v(xsa.outb)[last] - v(xsa.outa)[last]) lt $vsup/2
+    echo error: no decision at an input of $mid V
+  end
+  if v(q)[last] gt $vsup/2
+    set hi = $mid
+  else
+    set lo = $mid
+  end
+  destroy all
+end
+let offset_mv = 500*($lo + $hi)
+print offset_mv
+.endc
 
 .end
