@@ -9,15 +9,18 @@
 XTAIL tail sae vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input pair
-* 4 um / 0.25 um keeps 1 um2 of gate for a Vth mismatch of 5.5 mV at a wide W/L, for gain
-XINP dp rbl tail vss sg13_lv_nmos w=4.0u l=0.25u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XINN dn ref tail vss sg13_lv_nmos w=4.0u l=0.25u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+* 12 um / 0.2 um gives 2.4 um2 of gate, 3.6 mV of Vth mismatch across the pair. W/L 60 keeps
+* the overdrive low with the inputs near VDD, so the pair has gain over the latch's mismatch.
+* At L 0.13 um the 2 nm length mismatch added about 2 mV (30 samples at ff).
+XINP dp rbl tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+XINN dn ref tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 
 * latch
-* The pair runs near triode with its gates this close to VDD, so the latch NMOS mismatch reaches
-* the input almost undivided. 4 um / 0.5 um holds it near 4 mV.
-XLNP outa outb dp vss sg13_lv_nmos w=4.0u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
-XLNN outb outa dn vss sg13_lv_nmos w=4.0u l=0.5u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
+* The pair enters triode early with its gates this close to VDD, so the latch NMOS mismatch
+* reaches the input divided by only 1.4 (ff) to 2.7 (ss). 3 um / 0.3 um holds its share near
+* 4 mV at ff. Its gate is the main load on outa and outb, so it sets the sense delay and energy.
+XLNP outa outb dp vss sg13_lv_nmos w=3u l=0.3u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+XLNN outb outa dn vss sg13_lv_nmos w=3u l=0.3u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
 * 1 um / 0.3 um, long enough that the PMOS mismatch adds under 1 mV
 XLPP outa outb vdd vdd sg13_lv_pmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XLPN outb outa vdd vdd sg13_lv_pmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -53,7 +56,8 @@ XBN2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 
 * reference node dummy
 * Stands for 16 read-port drains of 0.3 um with the gate off, so REF follows the RBL in
-* capacitance and leakage. The kit model gives 16 fingers 0.78 fF less edge capacitance than
-* 16 separate devices, so the drain area is 2.70 um2 instead of 16 x 0.102 um2 to make it up.
-XDUMMY ref vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=2.70p as=1.632p pd=20.48u ps=20.48u
+* capacitance and leakage. The kit model gives 16 fingers about 0.85 fF less edge capacitance
+* than 16 separate devices, so the drain area is 2.80 um2 instead of 16 x 0.102 um2. That puts
+* REF within 0.09 fF of RBL at every corner, the residue moving with the corner.
+XDUMMY ref vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=2.80p as=1.632p pd=20.48u ps=20.48u
 .ends sonde_sense_amp
