@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG = signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff pending generated pattern bench clean
+.PHONY: test unit signoff pending generated pattern bench sa_offset_100 clean
 
 test: unit signoff pending
 
@@ -35,6 +35,11 @@ pattern:
 # Any one bench while designing, for example make bench BENCH=access CORNER=ss
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Offset sigma over 100 mismatch samples at the worst corner, a record kept outside CI
+SA_CORNER ?= ff
+sa_offset_100:
+	signoff sim $(CONFIG) sa_offset --corner $(SA_CORNER) --samples 100 -j 2 --out build/sa_offset_100
 
 clean:
 	rm -rf build
