@@ -27,6 +27,8 @@ generated:
 	$(PYTHON) -m sonde.sequence initial > benches/initial_state.sp
 	$(PYTHON) -m sonde.retention stimulus > benches/retention_stimulus.sp
 	$(PYTHON) -m sonde.retention deck > benches/tran_retention.sp
+	$(PYTHON) -m sonde.clamp deck > benches/tran_clamp.sp
+	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
 
 # The main job: the checkerboard pattern on the whole macro at one corner
 pattern:

@@ -16,6 +16,8 @@ GENERATED = [
     ("sonde.sequence", "initial", "benches/initial_state.sp"),
     ("sonde.retention", "stimulus", "benches/retention_stimulus.sp"),
     ("sonde.retention", "deck", "benches/tran_retention.sp"),
+    ("sonde.clamp", "deck", "benches/tran_clamp.sp"),
+    ("sonde.clamp", "startup-deck", "benches/tran_clamp_startup.sp"),
 ]
 
 
