@@ -18,9 +18,16 @@ CELL_FILE = "cells.txt"
 SETTLED_STOP_US = 4.0
 SETTLED_MV = 2.0
 
-# Start-up run: VDD and SLEEP ramp together from 0 V, then VDDA is read at the end
+# First guess for VDDA in the operating point, between the ff and the cold levels
+NODESET_V = 0.7
+
+# Start-up run: VDD and SLEEP ramp together from 0 V, then VDDA is read at the end. At ss, -40 C
+# the clamp takes 0.4 ms to pass 0.6 V and 1 ms to come within 1 mV of its level, because the VDD
+# ramp couples the bias chain's gates up and the stack discharges them with picoamperes.
 RAMP_US = 10.0
-STARTUP_STOP_US = 40.0
+STARTUP_STOP_US = 1000.0
+STARTUP_STEP_US = 2.0
+HOLD_OHM = "100Meg"
 
 # Retention floor, for the start-up report
 FLOOR_V = 0.6
@@ -76,9 +83,14 @@ def settled_deck():
     lines += ["", "* checkerboard, low node of every cell held for the operating point"]
     lines += [f".ic v({low_node(row, column)})=0" for row in range(WORDS) for column in range(BITS)]
 
+    # Without a first guess for VDDA the operating point at ss, -40 C fell back to gmin stepping,
+    # which took 220 s against 10 s with it. KLU keeps the stepping that some samples still need
+    # to about 30 s.
+    lines += ["", "* first guess for the operating point", f".nodeset v(vdda)={NODESET_V}"]
+
     lines += [
         "",
-        ".option noinit",
+        ".option noinit klu",
         f".tran 10n {stop:.6e} 0 {stop / 8:.6e}",
         "",
         ".control",
@@ -110,18 +122,19 @@ def startup_deck():
     ]
     lines += instances()
 
-    # Every cell starts 1 mV towards the checkerboard, so no latch waits at its metastable point
-    lines += ["", "* every node at 0 V, each cell leaning 1 mV to its checkerboard side"]
+    # In simulation power-up leaves every latch at its metastable point, and Gear's long steps
+    # keep it there, where real cells resolve through mismatch and noise. A resistor from each
+    # cell's checkerboard low node to VSS resolves them. Once held, the low node sits at
+    # nanovolts, so the resistor carries femtoamperes.
+    lines += ["", "* every cell resolved towards its checkerboard side"]
     for row in range(WORDS):
         for column in range(BITS):
-            bit = stored_bit(row, column)
-            lines.append(f".ic v(xarray.q_{row}_{column})={'1m' if bit else '0'} "
-                         f"v(xarray.qb_{row}_{column})={'0' if bit else '1m'}")
+            lines.append(f"RLOW_{row}_{column} {low_node(row, column)} 0 {HOLD_OHM}")
 
     lines += [
         "",
-        ".option method=gear reltol=1e-4",
-        f".tran 10n {stop:.6e} 0 {ramp / 100:.6e} uic",
+        ".option method=gear reltol=1e-4 trtol=1",
+        f".tran 10n {stop:.6e} 0 {STARTUP_STEP_US * 1e-6:.6e} uic",
         "",
         ".control",
         "save v(vdd) v(vdda)",

@@ -96,15 +96,15 @@ def test_missing_truncated_or_garbled_inputs_raise(tmp_path):
 
 
 def test_startup_reads_the_final_level(tmp_path, capsys):
-    print("VDDA rising through 0.6 V at 20 us to 0.70 V at the end")
+    print("VDDA rising through 0.6 V at 300 us to 0.70 V at the end")
     time = np.linspace(0, clamp.STARTUP_STOP_US * 1e-6, 401)
     vdd = np.minimum(time / (clamp.RAMP_US * 1e-6), 1.0) * 1.08
-    vdda = np.interp(time, [0, 20e-6, clamp.STARTUP_STOP_US * 1e-6], [0, 0.6, 0.7])
+    vdda = np.interp(time, [0, 300e-6, clamp.STARTUP_STOP_US * 1e-6], [0, 0.6, 0.7])
     write_waves(tmp_path / clamp.WAVE_FILE, time, vdd, vdda)
     assert clamp.startup(tmp_path) == 0
     out = capsys.readouterr().out
     assert "vdda_startup_v = 0.7000" in out
-    assert "0.6 V reached at 20.00 us" in out
+    assert "0.6 V reached at 300.00 us" in out
 
 
 def test_startup_that_stops_early_raises(tmp_path):
