@@ -10,37 +10,38 @@
 XMH vdda sleep vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ad=0.76p as=1.06p pd=5.52u ps=8.12u
 
 * bias chain
-* Sixteen long PMOS in series with their gates at VSS give 12 nA at ff, 85 C, 1.08 V and 23 nA
-* at 1.32 V. The stack sits only 0.2 V below VDD there, so the chain runs in triode. At the cold
-* and typical corners the stack would need more than VDD, the chain is starved, and VDDA then
-* follows VDD less one follower drop, which keeps it above 0.7 V.
-XMB1 b1 vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.051p pd=0.53u ps=0.98u
-XMB2 b2 vss b1 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB3 b3 vss b2 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB4 b4 vss b3 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB5 b5 vss b4 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB6 b6 vss b5 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB7 b7 vss b6 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB8 b8 vss b7 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB9 b9 vss b8 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB10 b10 vss b9 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB11 b11 vss b10 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB12 b12 vss b11 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB13 b13 vss b12 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB14 b14 vss b13 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB15 b15 vss b14 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
-XMB16 gate vss b15 vdd sg13_lv_pmos w=0.15u l=10u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.53u
+* 16 long PMOS in series, gates on the first stack tap rather than VSS. The tap sits 0.54 V up at
+* ff, 85 C, so gate tunnelling along the 36 um2 of thin oxide stays small, and the chain throttles
+* itself as the stack rises. It gives 2.7 nA at ff, 85 C, 1.08 V and 5.7 nA at 1.32 V.
+XMB1 b1 tap1 vdd vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.051p pd=0.53u ps=0.98u
+XMB2 b2 tap1 b1 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB3 b3 tap1 b2 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB4 b4 tap1 b3 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB5 b5 tap1 b4 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB6 b6 tap1 b5 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB7 b7 tap1 b6 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB8 b8 tap1 b7 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB9 b9 tap1 b8 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB10 b10 tap1 b9 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB11 b11 tap1 b10 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB12 b12 tap1 b11 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB13 b13 tap1 b12 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB14 b14 tap1 b13 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB15 b15 tap1 b14 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.0285p as=0.0285p pd=0.53u ps=0.53u
+XMB16 gate tap1 b15 vdd sg13_lv_pmos w=0.15u l=15u ng=1 ad=0.051p as=0.0285p pd=0.98u ps=0.53u
 
 * diode stack
-* replica of the follower at a twentieth of its width, so both run near the same current density at ff, 85 C
-XMR gate gate ref vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* PMOS diodes in their own wells, long channel for the larger drop at low current
-XMS1 s1 s1 ref ref sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XMS2 s2 s2 s1 s1 sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* minimum NMOS, where lv NMOS has its highest threshold
-XMS3 s2 s2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Three long PMOS diodes, each in its own well, set the follower's gate. PMOS mismatch is
+* 2.2 mV um against 3.9 mV um for NMOS, so 7.8 um2 each gives 0.8 mV. Their length re-centres
+* VDDA at ff, 85 C, 1.08 V, the lowest corner.
+XMD1 tap1 tap1 gate gate sg13_lv_pmos w=0.3u l=26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMD2 tap2 tap2 tap1 tap1 sg13_lv_pmos w=0.3u l=26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XMD3 vss vss tap2 tap2 sg13_lv_pmos w=0.3u l=26u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * follower
-* 6 um sources the whole array leakage at ff, 85 C (about 230 nA) with 0.23 V of gate drive
-XMF vdd gate vdda vss sg13_lv_nmos w=6u l=0.13u ng=4 ad=1.14p as=1.59p pd=7.52u ps=11.12u
+* L 1 um has a lower threshold than the minimum length, so at ff, 85 C the gate sits only 0.17 V
+* above VDDA and the chain keeps 0.27 V of headroom at 1.08 V. 3 um2 gives 2.3 mV of mismatch. A
+* larger gate takes more charge from the gate node when the follower turns on at sleep entry, and
+* VDDA dips further below its clamped level.
+XMF vdd gate vdda vss sg13_lv_nmos w=3u l=1u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 .ends sonde_power_switch
