@@ -37,6 +37,8 @@ generated:
 	$(PYTHON) -m sonde.sequence initial > benches/initial_state.sp
 	$(PYTHON) -m sonde.retention stimulus > benches/retention_stimulus.sp
 	$(PYTHON) -m sonde.retention deck > benches/tran_retention.sp
+	$(PYTHON) -m sonde.clamp deck > benches/tran_clamp.sp
+	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
 
 # Drawn cell tile and array, written to build/gds (needs the klayout module)
 layout:
