@@ -1,0 +1,87 @@
+Simulation time
+===============
+
+The whole-macro testbenches simulate about 3,800 PSP devices, and ngspice evaluates every device at
+every time step, so their CPU time is set by the number of time points. The runs that judge a
+function (pattern, retention, sleep entry) or an average (power) take the default trtol and a
+reltol of 2e-3 with Gear integration. The runs that measure a time (access, and the offset bench's
+sense delay) keep trtol=1 and the default reltol.
+
+Each change below was run at tt with ``signoff sim signoff/sonde_ram.toml BENCH --corner tt`` on one
+ngspice thread, with up to seven other simulations sharing the 8 cores, before and after, on the
+same netlist. Bit counts must agree exactly, and times and power within 1%.
+
+Options of the function-only runs
+---------------------------------
+
+These runs used the schematic macro with estimated wire loads, as landed before the array was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Before
+     - CPU before
+     - After
+     - CPU after
+     - Figures at tt, before and after
+   * - pattern
+     - trap, trtol=1, TMAX 0.5 ns
+     - 21.6 min
+     - trap, default trtol, reltol=2e-3, TMAX 1 ns
+     - 12.1 min
+     - 512 and 512 bits
+   * - retention
+     - Gear, trtol=1, TMAX 20 us
+     - 9.5 to 10.1 min
+     - trap, default trtol, reltol=2e-3, clock breakpoint every 1 ns
+     - 5.7 min
+     - VDDA 0.8363 and 0.8363 V at 1.08 V, 1.0212 and 1.0212 V at 1.32 V; 256 and 256 bits at
+       both supplies
+   * - sleep_entry
+     - trap, trtol=1, TMAX 0.5 ns
+     - 2.6 min
+     - trap, default trtol, reltol=2e-3, TMAX 1 ns
+     - 1.8 min
+     - 16 and 16 bits
+   * - power
+     - trap, trtol=1, TMAX 0.5 ns
+     - 7.2 min
+     - Gear, default trtol, reltol=2e-3, TMAX 1 ns
+     - 5.1 min
+     - 124.2 and 123.7 uW from VDD (0.4% apart)
+
+The retention run needs a TMAX of 20 us for its 2 ms settling window. With the default trtol and
+no other bound, ngspice then took steps of up to 3.5 ns while the clock ran, and every read after
+the first returned 0 at 1.32 V (136 of 256 bits). The clock's PWL source now carries a point every
+nanosecond after the settling window, and these breakpoints bound the step as a TMAX of 1 ns would.
+
+On the extracted array the trapezoidal rule stopped the pattern run at 51 ns with "timestep too
+small" on VREF, as it had stopped the power run on the schematic. Gear runs both. The trapezoidal
+rule with xmu=0.45 ran the pattern in 15.2 CPU minutes and with trtol=3 in 18.4, against 16.5 for
+Gear, so Gear was kept for every function-only run.
+
+On the extracted array at tt
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - CPU a run
+     - Figures at tt
+   * - pattern (Gear)
+     - 16.5 min
+     - 512 bits
+   * - retention (Gear), each supply
+     - 7.4 min
+     - VDDA 0.8369 V at 1.08 V, 1.0221 V at 1.32 V; 256 bits at both
+   * - sleep_entry (Gear)
+     - 2.1 min
+     - 16 bits
+   * - access (trap, trtol=1, 11 cycles), each temperature
+     - 5.2 min
+     - 2.354 ns at -40 C and 2.725 ns at 85 C, 1.08 V
+
+The access run grew from 9 to 11 cycles to read a 1 right after writes of both data. On the
+schematic it then took 4.5 CPU minutes a run, against 3.1 to 3.6 minutes with 9 cycles.
