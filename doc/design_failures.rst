@@ -75,3 +75,45 @@ kit's poly resistor. It now uses the same rppd device. With it the offset sigma 
 9.61 mV to 8.84 mV (``signoff sim signoff/sonde_ram.toml sa_offset --corner ff``), so the kickback
 recovery of VREF reaches the offset figure. The access bench keeps the larger values for its sense
 margin threshold.
+
+Latch mismatch reached the input undivided
+------------------------------------------
+
+With a 4 um / 0.25 um input pair and a 4 um / 0.5 um latch NMOS, the offset sigma was 8.6 mV at
+ff over 30 samples. Runs with mismatch on one pair of devices at a time gave 5.5 mV from the input
+pair, 5.1 mV from the latch NMOS and 3.7 mV from the latch PMOS. The inputs sit within 60 to
+120 mV of VDD, so the pair runs at a high overdrive and enters triode early, and the latch NMOS
+mismatch reached the input multiplied by 1.4 instead of divided. The pair is now 12 um / 0.2 um,
+whose low overdrive divides the latch NMOS mismatch by 1.4 to 2.7, and the latch NMOS is
+3 um / 0.3 um. The sigma is 5.0 to 5.5 mV at every corner and the energy of a read fell from 90 to
+77 fJ at tt (``signoff sim`` of sa_offset with the array's wire loads from a stand-in extraction).
+The wider pair adds about 6 fF to RBL and REF and raises the kickback from 230 to 340 mV at tt.
+
+Sense amplifier held a balanced state at ff
+-------------------------------------------
+
+With the first sizes and mismatch on the latch NMOS alone, 2 of 30 samples at ff had a bisection
+trial in which outa and outb stayed at 0.51 V for the 8 ns that SAE was high, so the amplifier
+never decided. The kickback had pulled the pair's gates to 0.76 V, the pair and tail were in deep
+triode and the latch NMOS sat near threshold, so the loop had too little gain to regenerate. None
+of the 30 samples at ff with every device's mismatch showed it, and none of the 150 samples with
+the new sizes did. The bench reports any trial without a decision as an error.
+
+Bisection trials disturbed VREF
+-------------------------------
+
+The first bisection trials started from an operating point with the precharge off and turned it
+on at the start of the trial. The clock feedthrough of the REF precharge device into the VREF
+decoupling recovered with a time constant of about 1 ns, so a trial with 1 ns of precharge read
+the offset 0.2 to 0.5 mV lower at ss than one with 3 ns. The trials now start with the precharge
+already on in the operating point. With that, 1 ns and 3 ns of precharge give the same offset,
+and in the two samples compared the bisection agrees with a ramp of 0.5 mV steps to within its
+step.
+
+Settling measured through the clock edge
+----------------------------------------
+
+The first-precharge settling of REF read 10.1 ns at ss and sf, longer than the precharge itself.
+The search window ran to the clock's mid-swing, and the clock buffer's feedthrough dips REF by
+3 mV just before that, so the last crossing of the 2 mV band was the dip. The window now ends when
+the clock source starts to rise, and REF settles within 1.1 ns at every corner.
