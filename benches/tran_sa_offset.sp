@@ -45,23 +45,42 @@ XPRE rbl ref vref pch_b vss vpre vss sonde_precharge
 XSA rbl ref sae q vdd_sa vss sonde_sense_amp
 XQBUF q_out q vdd vss sg13g2_buf_1
 
-* RBL load with wordlines low and alternate data held
-XCELL0 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL1 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL2 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL3 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL4 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL5 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL6 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL7 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL8 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL9 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL10 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL11 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL12 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL13 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
-XCELL14 rbl vss vss vss vss vss vdd vdd vss sonde_bitcell
-XCELL15 rbl vss vss vss vss vdd vss vdd vss sonde_bitcell
+* RBL load: the read ports of 16 cells, wordlines low, alternate data
+* The rest of each cell holds fixed levels here and would only cost simulation time, so the
+* two read-port devices of sonde_bitcell are repeated as they stand in the cell. A unit test
+* keeps them equal to the cell's.
+XRDQB0 rx0 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL0 rbl vss rx0 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB1 rx1 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL1 rbl vss rx1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB2 rx2 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL2 rbl vss rx2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB3 rx3 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL3 rbl vss rx3 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB4 rx4 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL4 rbl vss rx4 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB5 rx5 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL5 rbl vss rx5 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB6 rx6 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL6 rbl vss rx6 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB7 rx7 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL7 rbl vss rx7 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB8 rx8 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL8 rbl vss rx8 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB9 rx9 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL9 rbl vss rx9 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB10 rx10 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL10 rbl vss rx10 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB11 rx11 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL11 rbl vss rx11 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB12 rx12 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL12 rbl vss rx12 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB13 rx13 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL13 rbl vss rx13 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB14 rx14 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL14 rbl vss rx14 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB15 rx15 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
+XRDWL15 rbl vss rx15 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
 
 * wire loads
 * Plain capacitors, because the extracted wire capacitance does not scale at the cap corners.
@@ -150,8 +169,17 @@ repeat 9
   alter vpre dc = $&level
   tran 10p 10.5n 0 0.5n
   let last = length(v(q)) - 1
+
+  * rerun an undecided trial with short steps
+  * Gear's long steps can hold the latch balanced when the input lies within microvolts of the
+  * switching point, although the circuit leaves that balance in tens of picoseconds.
   if abs(v(xsa.outb)[last] - v(xsa.outa)[last]) lt $vsup/2
-    echo error: no decision at an input of $mid V
+    echo note: trial at $mid V undecided with 0.5 ns steps and run again with 20 ps steps
+    tran 10p 10.5n 0 20p
+    let last = length(v(q)) - 1
+    if abs(v(xsa.outb)[last] - v(xsa.outa)[last]) lt $vsup/2
+      echo error: no decision at an input of $mid V
+    end
   end
   if v(q)[last] gt $vsup/2
     set hi = $mid

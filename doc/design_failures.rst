@@ -89,15 +89,17 @@ whose low overdrive divides the latch NMOS mismatch by 1.4 to 2.7, and the latch
 77 fJ at tt (``signoff sim`` of sa_offset with the array's wire loads from a stand-in extraction).
 The wider pair adds about 6 fF to RBL and REF and raises the kickback from 230 to 340 mV at tt.
 
-Sense amplifier held a balanced state at ff
--------------------------------------------
+Undecided bisection trials
+--------------------------
 
-With the first sizes and mismatch on the latch NMOS alone, 2 of 30 samples at ff had a bisection
-trial in which outa and outb stayed at 0.51 V for the 8 ns that SAE was high, so the amplifier
-never decided. The kickback had pulled the pair's gates to 0.76 V, the pair and tail were in deep
-triode and the latch NMOS sat near threshold, so the loop had too little gain to regenerate. None
-of the 30 samples at ff with every device's mismatch showed it, and none of the 150 samples with
-the new sizes did. The bench reports any trial without a decision as an error.
+With mismatch on the latch NMOS alone, 2 of 30 samples of the first sizes at ff had a bisection
+trial in which outa and outb stayed balanced near 0.5 V for the 8 ns that SAE was high, and with
+the new sizes 1 of 150 samples did (ff, sample 9). In that sample the undecided input lay within
+0.05 mV of the switching point, and trials 0.1 mV either side decided. Run again with 20 ps steps,
+the same sample decided every trial and gave -5.98 mV, 0.12 mV from the undecided input. The
+balance was therefore held by Gear's long steps, which damp a latch whose regeneration time
+constant is far shorter than the step. An undecided trial is now run again with 20 ps steps, and
+only a trial that stays undecided fails the run.
 
 Bisection trials disturbed VREF
 -------------------------------

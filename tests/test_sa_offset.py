@@ -1,6 +1,7 @@
 """Sense amplifier load and figure tests."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from sonde.latch_noise import SimulationError, filled_deck
 from sonde.sa_offset import NetlistError, capacitance_mismatch, net_capacitance, read_figures, spice_number
 
 CASES = Path(__file__).parent / "cases"
+CELLS = Path(__file__).parents[1] / "cells"
 
 
 def case(name):
@@ -138,3 +140,22 @@ def test_missing_environment(monkeypatch):
     print("the command outside signoff")
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert sa_offset.main() == 2
+
+
+def device_lines(path, pattern):
+    return [line.split() for line in Path(path).read_text().splitlines() if re.match(pattern, line)]
+
+
+def test_offset_deck_read_ports_follow_the_cell():
+    print("the offset deck's 16 read ports against sonde_bitcell's, sizes and connections")
+    cell = {tokens[0]: tokens for tokens in device_lines(CELLS / "sonde_bitcell.sp", r"XRD(QB|WL) ")}
+    stack = device_lines(sa_offset.OFFSET_DECK, r"XRDQB\d+ ")
+    access = device_lines(sa_offset.OFFSET_DECK, r"XRDWL\d+ ")
+    assert len(stack) == len(access) == 16
+    for column, (bottom, top) in enumerate(zip(stack, access)):
+        assert bottom[5:] == cell["XRDQB"][5:] and top[5:] == cell["XRDWL"][5:]
+        node = f"rx{column}"
+        assert bottom[1:5] == [node, "vdd" if column % 2 == 0 else "vss", "vss", "vss"]
+        assert top[1:5] == ["rbl", "vss", node, "vss"]
+    assert cell["XRDQB"][1:5] == ["rx", "qb", "vss", "vss"]
+    assert cell["XRDWL"][1:5] == ["rbl", "rwl", "rx", "vss"]
