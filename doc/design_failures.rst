@@ -85,9 +85,11 @@ pair, 5.1 mV from the latch NMOS and 3.7 mV from the latch PMOS. The inputs sit 
 120 mV of VDD, so the pair runs at a high overdrive and enters triode early, and the latch NMOS
 mismatch reached the input multiplied by 1.4 instead of divided. The pair is now 12 um / 0.2 um,
 whose low overdrive divides the latch NMOS mismatch by 1.4 to 2.7, and the latch NMOS is
-3 um / 0.3 um. The sigma is 5.0 to 5.5 mV at every corner and the energy of a read fell from 90 to
+3 um / 0.3 um. The sigma is 5.0 to 5.6 mV at every corner and the energy of a read fell from 90 to
 77 fJ at tt (``signoff sim`` of sa_offset with the array's wire loads from a stand-in extraction).
 The wider pair adds about 6 fF to RBL and REF and raises the kickback from 230 to 340 mV at tt.
+Read access at 1.08 V moved by -56 to +45 ps, slower only at -40 C at ss and sf, and its worst
+case, ss at 85 C, fell from 3.26 to 3.25 ns.
 
 Undecided bisection trials
 --------------------------
