@@ -49,38 +49,38 @@ XQBUF q_out q vdd vss sg13g2_buf_1
 * The rest of each cell holds fixed levels here and would only cost simulation time, so the
 * two read-port devices of sonde_bitcell are repeated as they stand in the cell. A unit test
 * keeps them equal to the cell's.
-XRDQB0 rx0 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL0 rbl vss rx0 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB1 rx1 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL1 rbl vss rx1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB2 rx2 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL2 rbl vss rx2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB3 rx3 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL3 rbl vss rx3 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB4 rx4 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL4 rbl vss rx4 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB5 rx5 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL5 rbl vss rx5 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB6 rx6 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL6 rbl vss rx6 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB7 rx7 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL7 rbl vss rx7 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB8 rx8 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL8 rbl vss rx8 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB9 rx9 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL9 rbl vss rx9 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB10 rx10 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL10 rbl vss rx10 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB11 rx11 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL11 rbl vss rx11 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB12 rx12 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL12 rbl vss rx12 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB13 rx13 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL13 rbl vss rx13 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB14 rx14 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL14 rbl vss rx14 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
-XRDQB15 rx15 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.057p as=0.102p pd=0.68u ps=1.28u
-XRDWL15 rbl vss rx15 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.057p pd=1.28u ps=0.68u
+XRDQB0 rx0 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL0 rbl vss rx0 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB1 rx1 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL1 rbl vss rx1 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB2 rx2 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL2 rbl vss rx2 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB3 rx3 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL3 rbl vss rx3 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB4 rx4 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL4 rbl vss rx4 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB5 rx5 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL5 rbl vss rx5 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB6 rx6 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL6 rbl vss rx6 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB7 rx7 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL7 rbl vss rx7 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB8 rx8 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL8 rbl vss rx8 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB9 rx9 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL9 rbl vss rx9 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB10 rx10 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL10 rbl vss rx10 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB11 rx11 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL11 rbl vss rx11 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB12 rx12 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL12 rbl vss rx12 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB13 rx13 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL13 rbl vss rx13 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB14 rx14 vdd vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL14 rbl vss rx14 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
+XRDQB15 rx15 vss vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.027p as=0.285p pd=0.48u ps=2.26u
+XRDWL15 rbl vss rx15 vss sg13_lv_nmos w=0.30u l=0.13u ng=1 ad=0.102p as=0.027p pd=1.28u ps=0.48u
 
 * wire loads
 * Plain capacitors, because the extracted wire capacitance does not scale at the cap corners.
