@@ -56,8 +56,8 @@ XBN2 qb q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps
 
 * reference node dummy
 * Stands for 16 read-port drains of 0.3 um with the gate off, so REF follows the RBL in
-* capacitance and leakage. The kit model gives 16 fingers about 0.85 fF less edge capacitance
-* than 16 separate devices, so the drain area is 2.80 um2 instead of 16 x 0.102 um2. That puts
-* REF within 0.09 fF of RBL at every corner, the residue moving with the corner.
-XDUMMY ref vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=2.80p as=1.632p pd=20.48u ps=20.48u
+* capacitance and leakage. The kit model gives 16 fingers less edge capacitance than 16 separate
+* devices, and the drawn REF wire extracts 0.12 fF above RBL's, so the drain area is 2.60 um2
+* instead of 16 x 0.102 um2. That puts REF within 0.10 fF of the drawn RBL at every corner.
+XDUMMY ref vss vss vss sg13_lv_nmos w=4.8u l=0.13u ng=16 ad=2.60p as=1.632p pd=20.48u ps=20.48u
 .ends sonde_sense_amp

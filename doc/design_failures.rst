@@ -121,3 +121,34 @@ The first-precharge settling of REF read 10.1 ns at ss and sf, longer than the p
 The search window ran to the clock's mid-swing, and the clock buffer's feedthrough dips REF by
 3 mV just before that, so the last crossing of the 2 mV band was the dip. The window now ends when
 the clock source starts to rise, and REF settles within 1.1 ns at every corner.
+
+Write bitlines of mirrored columns shorted in the extracted array
+-----------------------------------------------------------------
+
+The first ``signoff run signoff/sonde_array.toml --only drc,lvs`` reported wbl1 and wbl2 shorted,
+and so on for each pair of mirrored columns. The Via1 cuts of the two write bitlines stood exactly
+0.22 um apart, the minimum space, and Magic's GDS reading merged them into one cut across both
+tracks. The cell was widened by 10 nm to 2.88 um with its geometry centred, so these cuts stand
+0.23 um apart.
+
+Metal1 pads under their minimum area
+------------------------------------
+
+The same run reported 512 M1.d errors in the array. The pads that take RBL and its REF twin down to
+the read port were 0.405 um by 0.21 um, under the 0.09 um2 minimum. Both were lengthened to 0.44 um.
+
+Retention run with loose steps lost every read after the first
+----------------------------------------------------------------
+
+With the default trtol and the 20 us TMAX that the 2 ms settling window needs, the retention run at
+tt, 1.32 V took steps of up to 3.5 ns while the clock ran, and every read after the first returned
+0 (136 of 256 bits). The clock's PWL source now carries a point every nanosecond after the settling
+window, so these breakpoints bound the step there, and the run reads 256 bits at both supplies.
+
+Trapezoidal rule stalled on VREF
+--------------------------------
+
+With the default trtol and reltol=2e-3, the trapezoidal rule stopped the power run on the schematic
+at 191 ns and the pattern run on the extracted array at 51 ns, both with "timestep too small" on
+VREF. Gear integration runs both and gives the same bits and power, so the function-only runs use
+Gear.
