@@ -58,7 +58,12 @@ A second clamp instance started with VDDA and the stack at 0 V did not reach a f
 point at ss, -40 C. With its cells set to 0 V by ``.ic`` the transient then stopped with
 "timestep too small" at 2.8 us. At tt and at ff, 1.32 V the same instance reached 0.6 V in about
 2.2 us and settled within 1.6 mV of the preset one. The instance was taken out of the clamp bench
-so that the bench runs at every corner, and the cold case is listed as open.
+so that the bench runs at every corner, and the cold case was listed as open. The start-up bench
+that followed (``benches/tran_clamp_startup.sp``, VDD and the registered SLEEP ramped from 0 V in
+10 us) first left all 256 cells at their metastable point at fs, with VDDA stuck at 0.53 V, and
+stopped with "timestep too small" at 10.7 us at sf. Each cell's low node now has 100 MOhm to VSS,
+which picks its state and carries femtoamperes once the cell holds, and the run takes trtol=1
+with Gear and reltol=1e-4. VDDA then reaches its settled level within 1 ms at every corner.
 
 Output latch driven directly by the StrongARM outputs
 -----------------------------------------------------
@@ -152,3 +157,29 @@ With the default trtol and reltol=2e-3, the trapezoidal rule stopped the power r
 at 191 ns and the pattern run on the extracted array at 51 ns, both with "timestep too small" on
 VREF. Gear integration runs both and gives the same bits and power, so the function-only runs use
 Gear.
+
+Retention clamp under mismatch
+------------------------------
+
+The first clamp bench with mismatch gave the landed clamp a VDDA of 0.6310 V mean and 16.0 mV sigma
+at ff, 85 C, 1.08 V over 30 samples, so mean - 3 sigma was 0.583 V (``signoff sim
+signoff/sonde_ram.toml clamp --corner ff``). The minimum stack NMOS and the replica NMOS set VDDA,
+and the array's own mismatch raised its leakage by about 19%. The stack is now three long PMOS
+diodes in their own wells, the replica is gone and the follower is 1 um long, which gives 0.6388 V
+mean and 2.35 mV sigma.
+
+Bias chain current set by gate tunnelling
+-----------------------------------------
+
+Lengthening the bias chain with its gates at VSS stopped lowering the retention current at ff,
+1.32 V, which levelled off at 252 to 257 nA. Each device of W 0.15 um and L 10 um tunnels about
+0.12 nA into its grounded gate at ff, 85 C. The chain's gates now sit on the first stack tap, about
+0.54 V up, which cuts the tunnelling to 0.13 nA in all and the chain current to 5.7 nA at 1.32 V.
+A chain gated from VDDA was tried first and rejected, because VDDA rang down to 0.51 V at sleep
+entry at ff and the chain also stayed off while the macro was awake.
+
+Clamp bench operating point at ss, -40 C
+----------------------------------------
+
+The operating point of the clamp bench at ss, -40 C fell into gmin stepping and took 220 s. A first
+guess for VDDA (``.nodeset``) and KLU bring it to 10 to 30 s.
