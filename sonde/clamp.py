@@ -133,7 +133,8 @@ def startup_deck():
 
     lines += [
         "",
-        ".option method=gear reltol=1e-4 trtol=1",
+        "* reltol=1e-4 stopped with a time step too small at sf on the extracted array",
+        ".option method=gear trtol=1",
         f".tran 10n {stop:.6e} 0 {STARTUP_STEP_US * 1e-6:.6e} uic",
         "",
         ".control",
