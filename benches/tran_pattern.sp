@@ -59,9 +59,10 @@ XLQ13 qload13 q13 vddb 0 sg13g2_buf_1
 XLQ14 qload14 q14 vddb 0 sg13g2_buf_1
 XLQ15 qload15 q15 vddb 0 sg13g2_buf_1
 
-* This run judges function only, so it takes the default trtol and a looser reltol, which read
-* the same 512 bits as trtol=1. Gear, since the trapezoidal rule stalled on VREF with them.
-.option method=gear klu reltol=2e-3
+* This run judges function only, so it takes the default trtol, which reads the same 512 bits as
+* trtol=1. Gear, since the trapezoidal rule stalled on VREF with it, and the default reltol, since
+* reltol=2e-3 stalled on VREF at ss.
+.option method=gear klu
 .tran 20p 1350n 0 1n
 
 .control

@@ -141,7 +141,9 @@ def deck():
 
     lines += [
         "",
-        ".option method=gear klu reltol=2e-3",
+        "* This run judges function and levels, so it takes the default trtol. The clock breakpoints",
+        "* bound the step while the cycles run, and Gear with the default reltol keeps VREF from stalling.",
+        ".option method=gear klu",
         f".tran 1n {stop * 1e-9:.6e} 0 {SETTLE_NS * 1e-11:.6e}",
         "",
         ".control",
