@@ -183,3 +183,11 @@ Clamp bench operating point at ss, -40 C
 
 The operating point of the clamp bench at ss, -40 C fell into gmin stepping and took 220 s. A first
 guess for VDDA (``.nodeset``) and KLU bring it to 10 to 30 s.
+
+Clamp start-up run stalled at a crossing
+----------------------------------------
+
+In ``make crossings`` the clamp start-up run at ff, 1.32 V, 85 C with slow resistors and
+capacitors stopped with "timestep too small" at 1.3 us on the bias chain. With TMAX bounded at
+1 us instead of 2 us the same run reaches 0.7734 V (``signoff sim`` of that crossing). The bound
+is now 1 us.

@@ -137,7 +137,10 @@ Findings on the landed macro and the drawn array
        minimum stack and replica NMOS, so mean - 3 sigma fell below 0.6 V. One clamp serves the
        macro, so this is yield.
      - high
-     - CLAMP_FIX
+     - The stack is three long PMOS diodes in their own wells (7.8 um2 of gate each), the replica
+       is gone, the follower is 1 um long, and the bias chain takes its gates from the first stack
+       tap. In the clamp bench with the array and 30 samples at ff, 85 C, 1.08 V, the VDDA sigma
+       fell from 16.0 to 2.35 mV and mean - 3 sigma rose from 0.583 to 0.632 V.
      - clamp bench with 30 fixed-seed samples, project row clamp_mismatch
    * - R8
      - The extracted array in the macro runs. ngspice only warns of an ``.ic`` on a missing node and

@@ -26,7 +26,9 @@ NODESET_V = 0.7
 # ramp couples the bias chain's gates up and the stack discharges them with picoamperes.
 RAMP_US = 10.0
 STARTUP_STOP_US = 1000.0
-STARTUP_STEP_US = 2.0
+
+# A TMAX of 2 us stopped the run with a time step too small at ff, 1.32 V, 85 C with slow passives
+STARTUP_STEP_US = 1.0
 HOLD_OHM = "100Meg"
 
 # Retention floor, for the start-up report

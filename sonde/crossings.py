@@ -132,10 +132,12 @@ def report(results, rows):
         "=========",
         "",
         "Each block's shortest testbench was run once at the crossings of the specification's ranges",
-        "that the sign-off corners leave out, with the rows that judge it at their own limits. A crossing",
-        "sets the supply and temperature, so a row's own supply and temperature do not apply there.",
-        "The table is written by ``make crossings`` (``sonde/crossings.py``), which keeps the logs under",
-        "build/crossings.",
+        "that the sign-off corners leave out, with the rows that judge it at their own limits and with",
+        "their mismatch samples where a row has them. A crossing sets the supply and temperature, so a",
+        "row's own supply and temperature do not apply there. The tile and the array are extracted in",
+        "these runs, and the verdict is the sign-off command's, which says \"on the schematic\" while any",
+        "cell of a testbench is schematic. The table is written by ``make crossings``",
+        "(``sonde/crossings.py``), which keeps the logs under build/crossings.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -147,6 +149,7 @@ def report(results, rows):
         "     - Verdict",
     ]
     abouts = {row["name"]: row.get("about", row["name"]) for row in rows}
+    unmeasured = []
     for block, bench, names in BLOCKS:
         for crossing in CROSSINGS:
             found = results.get(crossing.name)
@@ -159,15 +162,22 @@ def report(results, rows):
                     verdict = entry["Status"]
                 else:
                     figure, verdict = "none", "not run or no table row"
+                if not entry or verdict.startswith("not measured") or "missed" in verdict:
+                    unmeasured.append(f"{name} at {crossing.about} (build/crossings/{crossing.name}.log)")
                 lines += [f"   * - {block}", f"     - {crossing.about} ({crossing.process}, {crossing.vdd:g} V, "
                           f"{crossing.temp:g} C, passives {crossing.parasitics})", f"     - {name}",
                           f"     - {figure}", f"     - {verdict}"]
+    if unmeasured:
+        lines += ["", "These rows gave no figure or missed their limit, and stand in signoff/pending until they",
+                  "are mended:", ""]
+        lines += [f"- {text}" for text in unmeasured]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=2, help="cores for each signoff sim")
+    parser.add_argument("--report", action="store_true", help="write the table from the last runs only")
     args = parser.parse_args(argv)
 
     project = tomllib.loads(CONFIG.read_text())
@@ -182,8 +192,11 @@ def main(argv=None):
     rows = [every_row[name] for name in wanted]
 
     OUT.mkdir(parents=True, exist_ok=True)
-    (OUT / "crossings.toml").write_text(configuration(project, limits, benches, rows))
-    results = {crossing.name: read_table(run(crossing, benches, args.j)) for crossing in CROSSINGS}
+    if args.report:
+        results = {crossing.name: read_table(OUT / crossing.name / "spec" / "table.md") for crossing in CROSSINGS}
+    else:
+        (OUT / "crossings.toml").write_text(configuration(project, limits, benches, rows))
+        results = {crossing.name: read_table(run(crossing, benches, args.j)) for crossing in CROSSINGS}
     REPORT.write_text(report(results, rows))
     print(f"crossings: wrote {REPORT}")
     return 0
