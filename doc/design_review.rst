@@ -211,7 +211,10 @@ Findings on the landed macro and the drawn array
      - Function-only runs take the default trtol and a looser reltol, the retention run bounds its
        step by clock breakpoints, the offset bench bisects in one run, the planted sense amplifier
        fault reruns 30 samples at one corner, retention runs once at ff and 1.32 V, and .ci/run
-       prints its CPU time. CPU_FIGURES
+       prints its CPU time. The last run of signoff/sonde_ram.toml took 260 CPU minutes against
+       347 before, with the drawn array and the clamp and REF rows added, so the 200-minute aim is
+       still missed and a 2-core machine would need about 130 minutes. The pattern and retention
+       runs take two thirds of it.
      - doc/simulation_time.rst; the CPU time printed at the end of every CI run
    * - R17
      - The model fault planted where the model's block runs cannot see it.

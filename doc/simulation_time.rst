@@ -3,9 +3,9 @@ Simulation time
 
 The whole-macro testbenches simulate about 3,800 PSP devices, and ngspice evaluates every device at
 every time step, so their CPU time is set by the number of time points. The runs that judge a
-function (pattern, retention, sleep entry) or an average (power) take the default trtol and a
-reltol of 2e-3 with Gear integration. The runs that measure a time (access, and the offset bench's
-sense delay) keep trtol=1 and the default reltol.
+function (pattern, retention, sleep entry) or an average (power) take the default trtol with Gear
+integration, and sleep entry and power also take a reltol of 2e-3. The runs that measure a time
+(access, and the offset bench's sense delay) keep trtol=1 and the default reltol.
 
 Each change below was run at tt with ``signoff sim signoff/sonde_ram.toml BENCH --corner tt`` on one
 ngspice thread, with up to seven other simulations sharing the 8 cores, before and after, on the
@@ -85,3 +85,63 @@ On the extracted array at tt
 
 The access run grew from 9 to 11 cycles to read a 1 right after writes of both data. On the
 schematic it then took 4.5 CPU minutes a run, against 3.1 to 3.6 minutes with 9 cycles.
+
+In the first whole sign-off run on the extracted array, Gear with reltol=2e-3 stopped the pattern run
+at ss at 171 ns and the retention run at ss, 1.08 V at 2.0001 ms, both with "timestep too small" on
+VREF. At ss the pattern run took 17.4 CPU minutes with the default reltol and 26.8 with trtol=1 and
+reltol=2e-3, and the retention run 8.2 and 10.6 minutes, and every one of these read all its bits.
+The pattern and retention runs therefore take the default reltol.
+
+Whole sign-off run
+------------------
+
+The last ``signoff run signoff/sonde_ram.toml -j 6`` took 44.6 minutes and 260 CPU minutes, with
+``make crossings`` sharing the machine on 2 more cores. The CPU time of each run below is its wall
+time there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU a run
+     - CPU in all
+   * - pattern
+     - 5
+     - 19.2 min
+     - 96.0 min
+   * - retention
+     - 10
+     - 8.0 min
+     - 80.0 min
+   * - access
+     - 10
+     - 4.7 min
+     - 47.3 min
+   * - sleep_entry
+     - 5
+     - 2.0 min
+     - 9.8 min
+   * - power
+     - 1
+     - 5.2 min
+     - 5.2 min
+   * - sa_offset
+     - 155
+     - 2.9 s
+     - 7.6 min
+   * - clamp
+     - 60
+     - 7.6 s
+     - 7.6 min
+   * - clamp_startup
+     - 5
+     - 23 s
+     - 1.9 min
+   * - hold_snm, latch_noise, write_margin
+     - 300, 10, 30
+     - 0.4 to 1 s
+     - 3.4 min
+
+The planted sense amplifier fault reran its 30 samples in 18 s on 6 cores. The aim of 200 CPU
+minutes is missed by about 60 minutes, which the pattern and retention runs set.
