@@ -46,8 +46,9 @@ layout:
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # writes doc/crossings.rst
+# Four crossings at once on two cores each
 crossings: layout
-	$(PYTHON) -m sonde.crossings
+	$(PYTHON) -m sonde.crossings -j 2 --parallel 4
 
 # The main job: the checkerboard pattern on the whole macro at one corner
 pattern:

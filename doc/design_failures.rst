@@ -189,5 +189,17 @@ Clamp start-up run stalled at a crossing
 
 In ``make crossings`` the clamp start-up run at ff, 1.32 V, 85 C with slow resistors and
 capacitors stopped with "timestep too small" at 1.3 us on the bias chain. With TMAX bounded at
-1 us instead of 2 us the same run reaches 0.7734 V (``signoff sim`` of that crossing). The bound
-is now 1 us.
+1 us instead of 2 us the same run reached 0.7734 V (``signoff sim`` of that crossing), and the
+bound became 1 us.
+
+The next whole ``make crossings`` run then stopped the start-up run at ff, 1.32 V, -40 C at 7.6 us,
+inside the VDD ramp, which had run with 2 us. The step had grown across the ramp, where the
+bias chain's gates follow VDD. The ramps of VDD and SLEEP now carry a point every 0.25 us, which
+bounds the step while they rise, and TMAX is 2 us again after them. That ran both crossings, but
+the sparse solver then stopped at ss, 1.32 V, -40 C at 14 us as VDDA rose through 0.55 V, with a
+TMAX of 1 us as well. Of KLU, reltol=1e-4, backward Euler (maxord=1), KLU with backward Euler and
+a tighter abstol and chgtol, run with ngspice on the decks of the five sign-off corners and the
+eight crossings, KLU and the tighter tolerances ran all thirteen; backward Euler stopped at sf and
+KLU with backward Euler at ss, 1.32 V, -40 C. The start-up run now takes KLU. Every figure that
+ran before and after agrees within 0.2 mV, and the five sign-off corners give the same four
+digits as before (``signoff sim signoff/sonde_ram.toml clamp_startup``).

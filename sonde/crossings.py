@@ -1,9 +1,11 @@
 """Block benches at the crossings of the specification's ranges"""
 
 import argparse
+import shutil
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -104,14 +106,23 @@ def configuration(project, limits, benches, rows):
     return "\n".join(lines) + "\n"
 
 
-def run(crossing, benches, jobs):
-    folder = OUT / crossing.name
+def folder_of(crossing, benches=None):
+    """A whole crossing runs in its own folder, a rerun of some benches in one named after them."""
+    return OUT / (crossing.name if benches is None else ".".join([crossing.name, *benches]))
+
+
+def run(crossing, benches, jobs, rerun=False):
+    folder = folder_of(crossing, benches if rerun else None)
+    shutil.rmtree(folder, ignore_errors=True)  # a table left from an earlier run is never read as this one's
+    if not rerun:
+        for earlier in OUT.glob(f"{crossing.name}.*"):
+            if earlier.is_dir():  # reruns of some benches are older than a whole run
+                shutil.rmtree(earlier)
     command = ["signoff", "sim", str(OUT / "crossings.toml"), *benches, "--corner", crossing.name,
                "-j", str(jobs), "--out", str(folder)]
     print(f"crossings: {' '.join(command)}", flush=True)
     done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (OUT / f"{crossing.name}.log").write_text(done.stdout)
-    return folder / "spec" / "table.md"
+    folder.with_name(folder.name + ".log").write_text(done.stdout)
 
 
 def read_table(path):
@@ -123,6 +134,24 @@ def read_table(path):
         return []
     header = [cell.strip() for cell in lines[0].strip("|").split("|")]
     return [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|")))) for line in lines[2:]]
+
+
+def crossing_rows(crossing):
+    """The rows of a crossing's whole run, each replaced by the same row of any later rerun, with
+    the folder of the run that gave it."""
+    rows = {}
+    found = False
+    folders = [folder_of(crossing)] + sorted(
+        (path for path in OUT.glob(f"{crossing.name}.*") if path.is_dir()),
+        key=lambda path: (path / "spec" / "table.md").stat().st_mtime if (path / "spec" / "table.md").is_file() else 0)
+    for folder in folders:
+        table = read_table(folder / "spec" / "table.md")
+        if table is None:
+            continue
+        found = True
+        for entry in table:
+            rows[entry.get("Row")] = entry | {"Run": folder.name}
+    return list(rows.values()) if found else None
 
 
 def report(results, rows):
@@ -137,7 +166,9 @@ def report(results, rows):
         "row's own supply and temperature do not apply there. The tile and the array are extracted in",
         "these runs, and the verdict is the sign-off command's, which says \"on the schematic\" while any",
         "cell of a testbench is schematic. The table is written by ``make crossings``",
-        "(``sonde/crossings.py``), which keeps the logs under build/crossings.",
+        "(``sonde/crossings.py``), which keeps the logs under build/crossings. The run column names the",
+        "folder there: a crossing's name for its whole run, and the crossing followed by benches for a",
+        "later rerun of those benches alone, whose rows replace the whole run's.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -147,6 +178,7 @@ def report(results, rows):
         "     - Row",
         "     - Figure",
         "     - Verdict",
+        "     - Run",
     ]
     abouts = {row["name"]: row.get("about", row["name"]) for row in rows}
     unmeasured = []
@@ -159,14 +191,14 @@ def report(results, rows):
                     entry = next((one for one in found if one.get("Row") == abouts.get(name)), None)
                 if entry:
                     figure = f"{entry['Worst']} {entry['Unit']}".strip()
-                    verdict = entry["Status"]
+                    verdict, folder = entry["Status"], entry["Run"]
                 else:
-                    figure, verdict = "none", "not run or no table row"
+                    figure, verdict, folder = "none", "not run or no table row", crossing.name
                 if not entry or verdict.startswith("not measured") or "missed" in verdict:
-                    unmeasured.append(f"{name} at {crossing.about} (build/crossings/{crossing.name}.log)")
+                    unmeasured.append(f"{name} at {crossing.about} (build/crossings/{folder}.log)")
                 lines += [f"   * - {block}", f"     - {crossing.about} ({crossing.process}, {crossing.vdd:g} V, "
                           f"{crossing.temp:g} C, passives {crossing.parasitics})", f"     - {name}",
-                          f"     - {figure}", f"     - {verdict}"]
+                          f"     - {figure}", f"     - {verdict}", f"     - {folder}"]
     if unmeasured:
         lines += ["", "These rows gave no figure or missed their limit, and stand in signoff/pending until they",
                   "are mended:", ""]
@@ -177,7 +209,9 @@ def report(results, rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=2, help="cores for each signoff sim")
+    parser.add_argument("--parallel", type=int, default=1, help="crossings run at once")
     parser.add_argument("--report", action="store_true", help="write the table from the last runs only")
+    parser.add_argument("--bench", nargs="+", help="rerun these benches alone at every crossing")
     args = parser.parse_args(argv)
 
     project = tomllib.loads(CONFIG.read_text())
@@ -189,14 +223,19 @@ def main(argv=None):
     if missing:
         print(f"crossings: no row named {', '.join(missing)}", file=sys.stderr)
         return 2
+    unknown = [bench for bench in args.bench or [] if bench not in benches]
+    if unknown:
+        print(f"crossings: no crossing bench named {', '.join(unknown)}", file=sys.stderr)
+        return 2
     rows = [every_row[name] for name in wanted]
 
     OUT.mkdir(parents=True, exist_ok=True)
-    if args.report:
-        results = {crossing.name: read_table(OUT / crossing.name / "spec" / "table.md") for crossing in CROSSINGS}
-    else:
+    if not args.report:
         (OUT / "crossings.toml").write_text(configuration(project, limits, benches, rows))
-        results = {crossing.name: read_table(run(crossing, benches, args.j)) for crossing in CROSSINGS}
+        chosen = args.bench or benches
+        with ThreadPoolExecutor(max_workers=max(1, args.parallel)) as pool:
+            list(pool.map(lambda crossing: run(crossing, chosen, args.j, rerun=bool(args.bench)), CROSSINGS))
+    results = {crossing.name: crossing_rows(crossing) for crossing in CROSSINGS}
     REPORT.write_text(report(results, rows))
     print(f"crossings: wrote {REPORT}")
     return 0

@@ -143,8 +143,10 @@ line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure st
 numpy, scipy, pytest and klayout (`.ci/run` installs them).
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
-that the sign-off corners leave out, and writes `doc/crossings.rst`. It takes about two hours on
-two cores and is not part of CI.
+that the sign-off corners leave out, and writes `doc/crossings.rst`. Four crossings run at once
+on two cores each; the last whole run took 24 minutes and 122 CPU minutes on 8 cores. It is not
+part of CI. `python3 -m sonde.crossings --bench clamp_startup` reruns some benches alone at every
+crossing, and their rows replace those of the whole run in the table.
 
 ### Sense amplifier offset
 
@@ -180,7 +182,8 @@ sleep with the extracted array as its load, starts from its operating point with
 node held, and runs 4 us. It gives no figure while VDDA still moves more than 2 mV or any cell node
 is off its rail. The start-up bench ramps VDD and the registered SLEEP together from 0 V in 10 us
 and reads VDDA after 1 ms. VDDA passes 0.6 V within 24 to 44 us at every corner but ss, -40 C,
-where it takes 381 us.
+where it takes 381 us. The ramps carry a point every 0.25 us and the run takes KLU, since without
+them it stopped with a time step too small at three of the crossings.
 
 ## Simulation time
 
