@@ -203,3 +203,11 @@ eight crossings, KLU and the tighter tolerances ran all thirteen; backward Euler
 KLU with backward Euler at ss, 1.32 V, -40 C. The start-up run now takes KLU. Every figure that
 ran before and after agrees within 0.2 mV, and the five sign-off corners give the same four
 digits as before (``signoff sim signoff/sonde_ram.toml clamp_startup``).
+
+CI printed a CPU time of zero
+-----------------------------
+
+The first ``.ci/run`` on a clean clone with the drawn array ended with "CPU time of the run's
+processes (user, system): 0m0.000s 0m0.000s", against 14,725 s user from ``/usr/bin/time``. The
+script read ``times`` through a command substitution, which runs it in a subshell with no
+children. It now writes ``times`` to a file and prints the children's line.

@@ -208,13 +208,13 @@ Findings on the landed macro and the drawn array
      - The whole CI run on a 2-core machine. The schematic run took 347 CPU minutes, so the drawn
        array, the model and the flow would take CI past 120 minutes there.
      - high
-     - Function-only runs take the default trtol and a looser reltol, the retention run bounds its
-       step by clock breakpoints, the offset bench bisects in one run, the planted sense amplifier
-       fault reruns 30 samples at one corner, retention runs once at ff and 1.32 V, and .ci/run
-       prints its CPU time. The last run of signoff/sonde_ram.toml took 260 CPU minutes against
-       347 before, with the drawn array and the clamp and REF rows added, so the 200-minute aim is
-       still missed and a 2-core machine would need about 130 minutes. The pattern and retention
-       runs take two thirds of it.
+     - Function-only runs take Gear and the default trtol, sleep entry and power a reltol of 2e-3
+       as well, the retention run bounds its step by clock breakpoints, the offset bench bisects in
+       one run, the planted sense amplifier fault reruns 30 samples at one corner, retention runs
+       once at ff and 1.32 V, and .ci/run prints its CPU time. The last .ci/run on a clean clone
+       took 247 CPU minutes against 347 before, with the drawn array and the clamp and REF rows
+       added, so the 200-minute aim is still missed and a 2-core machine would need about 125
+       minutes. The pattern and retention runs take two thirds of it. No fix yet for the rest.
      - doc/simulation_time.rst; the CPU time printed at the end of every CI run
    * - R17
      - The model fault planted where the model's block runs cannot see it.

@@ -16,5 +16,9 @@ Crossings
 ---------
 
 ``make crossings`` ran every block's shortest bench at the eight crossings of the specification's
-ranges. The table is in the crossings document, and its one unmeasured row stands in
-signoff/pending.
+ranges, four crossings at once on two cores each, in 24 minutes and 122 CPU minutes on 8 cores.
+It stopped the clamp start-up run at ff, 1.32 V, -40 C with a time step too small. After the
+start-up deck was mended, ``python3 -m sonde.crossings --bench clamp_startup -j 1 --parallel 3``
+reran that bench alone at every crossing, and every row of the table then meets its limit. The
+table is in the crossings document. The start-up case stays in signoff/pending, because a row at
+a crossing needs a sign-off corner that the locked limits do not have.

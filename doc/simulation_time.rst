@@ -95,53 +95,83 @@ The pattern and retention runs therefore take the default reltol.
 Whole sign-off run
 ------------------
 
-The last ``signoff run signoff/sonde_ram.toml -j 6`` took 44.6 minutes and 260 CPU minutes, with
-``make crossings`` sharing the machine on 2 more cores. The CPU time of each run below is its wall
-time there.
+The CPU time of each run below is its wall time in the sign-off of ``.ci/run`` on a clean clone,
+which took 33.4 minutes and 247 CPU minutes on 8 cores (14,725 s user and 97 s system), with the
+figures of an earlier ``signoff run signoff/sonde_ram.toml -j 6``, which shared the machine with
+``make crossings`` on 2 more cores and took 44.6 minutes and 260 CPU minutes. The two runs gave
+the same 112 values. Between them the clamp start-up deck gained its ramp points and KLU.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - CPU a run
-     - CPU in all
+     - CPU a run, CI
+     - CPU in all, CI
+     - CPU a run, earlier
    * - pattern
      - 5
+     - 17.4 min
+     - 87.0 min
      - 19.2 min
-     - 96.0 min
    * - retention
      - 10
+     - 7.6 min
+     - 76.5 min
      - 8.0 min
-     - 80.0 min
    * - access
      - 10
+     - 4.6 min
+     - 45.7 min
      - 4.7 min
-     - 47.3 min
    * - sleep_entry
      - 5
+     - 2.1 min
+     - 10.3 min
      - 2.0 min
-     - 9.8 min
    * - power
      - 1
+     - 5.2 min
      - 5.2 min
      - 5.2 min
    * - sa_offset
      - 155
      - 2.9 s
      - 7.6 min
+     - 2.9 s
    * - clamp
      - 60
+     - 7.2 s
+     - 7.2 min
      - 7.6 s
-     - 7.6 min
    * - clamp_startup
      - 5
      - 23 s
      - 1.9 min
+     - 23 s
    * - hold_snm, latch_noise, write_margin
      - 300, 10, 30
      - 0.4 to 1 s
      - 3.4 min
+     - 0.4 to 1 s
 
-The planted sense amplifier fault reran its 30 samples in 18 s on 6 cores. The aim of 200 CPU
-minutes is missed by about 60 minutes, which the pattern and retention runs set.
+The planted sense amplifier fault reran its 30 samples in 17 s on 8 cores. The aim of 200 CPU
+minutes is missed by about 47 minutes, which the pattern and retention runs set, and a machine
+with 2 cores would need about 125 minutes.
+
+Cuts tried after the whole run
+------------------------------
+
+Each was run once with ``signoff sim`` on a copy of the project, one ngspice thread a run, five
+runs sharing the 8 cores, on the extracted array.
+
+- Pattern, Gear with reltol=2e-3: stopped again at ss at 171 ns with "timestep too small" on
+  VREF (3.5 CPU minutes to the stop).
+- Pattern, Gear with reltol=2e-3, abstol=1e-13 and chgtol=1e-16, at tt and at ss, and with
+  reltol=2e-3 and backward Euler (maxord=1) at ss: none had ended after 17 minutes, against
+  17.3 to 17.7 minutes for the landed options in CI, so they were stopped; none could have saved
+  more than 4%.
+- Retention at ss, 1.08 V, Gear with reltol=2e-3, abstol=1e-13 and chgtol=1e-16: 256 bits and
+  VDDA 0.7977 V, in 15.1 CPU minutes against 7.7 for the landed options in CI.
+
+None was taken.

@@ -42,8 +42,9 @@ is still schematic.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sonde_ram.toml` of this version (rows of the
-macro) or `signoff run signoff/sonde_array.toml` (the drawn tile alone), on transistors in ngspice.
+Every figure below comes from the sign-off runs that `.ci/run` made on a clean clone of this version,
+`signoff run signoff/sonde_ram.toml` (rows of the macro) or `signoff run signoff/sonde_array.toml`
+(the drawn tile alone), on transistors in ngspice.
 "Extracted array" means that the whole-macro run simulated the drawn 16 x 16 array as Magic
 extracted it, while the periphery (decoder, drivers, sense amplifiers, control, power switch) is
 still schematic with estimated wire loads. "Extracted tile" means the drawn cell with its tie
@@ -128,7 +129,7 @@ make layout
 signoff sim signoff/sonde_ram.toml pattern --corner tt
 ```
 
-The pattern run at tt takes about 19 CPU minutes. The unit tests, the layout and its own rule
+The pattern run at tt takes about 17 CPU minutes. The unit tests, the layout and its own rule
 check, both sign-off runs and the list of open items:
 
 ```
@@ -193,25 +194,26 @@ default trtol, and power takes reltol=2e-3 as well, because it is an average. Th
 measures a time, so it keeps trtol=1. The decks that start from an operating point hold the low
 node of every latch with `.ic` (`benches/initial_state.sp`), because a macro left to find its own
 operating point starts its cells metastable and stalls when they resolve. The CPU time of each run
-below is its wall time in the last `signoff run signoff/sonde_ram.toml -j 6`, one ngspice thread
-each:
+below is its wall time in the sign-off run of `.ci/run` on a clean clone (8 cores, one ngspice
+thread each):
 
 | Bench | Runs in CI | CPU a run | CPU in all | Minutes allowed |
 |---|---|---|---|---|
-| pattern (67 cycles) | 5 | 19.2 min | 96.0 min | 45 |
-| retention (2 ms settling, 21 cycles) | 10 | 8.0 min | 80.0 min | 30 |
-| access (11 cycles) | 10 | 4.7 min | 47.3 min | 20 |
-| sleep_entry (8 cycles) | 5 | 2.0 min | 9.8 min | 20 |
+| pattern (67 cycles) | 5 | 17.4 min | 87.0 min | 45 |
+| retention (2 ms settling, 21 cycles) | 10 | 7.6 min | 76.5 min | 30 |
+| access (11 cycles) | 10 | 4.6 min | 45.7 min | 20 |
+| sleep_entry (8 cycles) | 5 | 2.1 min | 10.3 min | 20 |
 | power (22 cycles) | 1 | 5.2 min | 5.2 min | 20 |
 | sa_offset (a command), and its planted fault | 155 and 30 | 2.9 s | 7.6 min | 5 |
-| clamp, clamp_startup | 60, 5 | 7.6 s, 23 s | 9.5 min | 5, 10 |
+| clamp, clamp_startup | 60, 5 | 7.2 s, 23 s | 9.1 min | 5, 10 |
 | hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.4 to 1 s | 3.4 min | 5 |
 
-The whole `signoff run signoff/sonde_ram.toml` took 44.6 minutes on 6 cores and 260 CPU minutes,
-and `signoff run signoff/sonde_array.toml` 0.5 minutes and 0.7 CPU minutes. This is above the aim
-of 200 CPU minutes for CI, so a machine with only 2 cores would need about 130 minutes, past the
-120 after which CI is refused. The pattern and retention runs take two thirds of it.
-`doc/simulation_time.rst` has the measurements behind each choice of options.
+That `.ci/run` took 33.4 minutes and 247 CPU minutes (14,725 s user and 97 s system, from
+`/usr/bin/time`), of which the sign-off of the macro's rows took 32.7 minutes and that of the
+drawn tile and array under one. This is above the aim of 200 CPU minutes for CI, so a machine
+with only 2 cores would need about 125 minutes, past the 120 after which CI is refused. The pattern
+and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements behind
+each choice of options and the cuts that were tried and failed.
 
 ## Ports
 
