@@ -95,8 +95,9 @@ The pattern and retention runs therefore take the default reltol.
 Whole sign-off run
 ------------------
 
-The CPU time of each run below is its wall time in the sign-off of ``.ci/run`` on a clean clone,
-which took 33.4 minutes and 247 CPU minutes on 8 cores (14,725 s user and 97 s system), with the
+The CPU time of each run below is its wall time in the sign-off of the last ``.ci/run`` on a clean
+clone, which took 33.3 minutes and 248 CPU minutes on 8 cores (14,814 s user and 91 s system; one
+before it, with the same figures, took 33.4 and 247), with the
 figures of an earlier ``signoff run signoff/sonde_ram.toml -j 6``, which shared the machine with
 ``make crossings`` on 2 more cores and took 44.6 minutes and 260 CPU minutes. The two runs gave
 the same 112 values. Between them the clamp start-up deck gained its ramp points and KLU.
@@ -111,52 +112,52 @@ the same 112 values. Between them the clamp start-up deck gained its ramp points
      - CPU a run, earlier
    * - pattern
      - 5
-     - 17.4 min
-     - 87.0 min
+     - 18.2 min
+     - 90.8 min
      - 19.2 min
    * - retention
      - 10
-     - 7.6 min
-     - 76.5 min
+     - 7.8 min
+     - 77.7 min
      - 8.0 min
    * - access
      - 10
      - 4.6 min
-     - 45.7 min
+     - 45.6 min
      - 4.7 min
    * - sleep_entry
      - 5
-     - 2.1 min
-     - 10.3 min
+     - 1.8 min
+     - 9.1 min
      - 2.0 min
    * - power
      - 1
-     - 5.2 min
-     - 5.2 min
+     - 4.6 min
+     - 4.6 min
      - 5.2 min
    * - sa_offset
      - 155
      - 2.9 s
-     - 7.6 min
+     - 7.4 min
      - 2.9 s
    * - clamp
      - 60
-     - 7.2 s
-     - 7.2 min
+     - 6.4 s
+     - 6.4 min
      - 7.6 s
    * - clamp_startup
      - 5
-     - 23 s
-     - 1.9 min
+     - 22 s
+     - 1.8 min
      - 23 s
    * - hold_snm, latch_noise, write_margin
      - 300, 10, 30
      - 0.4 to 1 s
-     - 3.4 min
+     - 3.0 min
      - 0.4 to 1 s
 
-The planted sense amplifier fault reran its 30 samples in 17 s on 8 cores. The aim of 200 CPU
-minutes is missed by about 47 minutes, which the pattern and retention runs set, and a machine
+The planted sense amplifier fault reran its 30 samples in 15 s on 8 cores. The aim of 200 CPU
+minutes is missed by about 48 minutes, which the pattern and retention runs set, and a machine
 with 2 cores would need about 125 minutes.
 
 Cuts tried after the whole run
@@ -169,9 +170,9 @@ runs sharing the 8 cores, on the extracted array.
   VREF (3.5 CPU minutes to the stop).
 - Pattern, Gear with reltol=2e-3, abstol=1e-13 and chgtol=1e-16, at tt and at ss, and with
   reltol=2e-3 and backward Euler (maxord=1) at ss: none had ended after 17 minutes, against
-  17.3 to 17.7 minutes for the landed options in CI, so they were stopped; none could have saved
-  more than 4%.
+  17.2 to 17.7 minutes for the landed options in the first of the two CI runs, so they were
+  stopped; none could have saved more than 4%.
 - Retention at ss, 1.08 V, Gear with reltol=2e-3, abstol=1e-13 and chgtol=1e-16: 256 bits and
-  VDDA 0.7977 V, in 15.1 CPU minutes against 7.7 for the landed options in CI.
+  VDDA 0.7977 V, in 15.1 CPU minutes against 7.7 and 7.8 for the landed options in the two CI runs.
 
 None was taken.

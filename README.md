@@ -129,7 +129,7 @@ make layout
 signoff sim signoff/sonde_ram.toml pattern --corner tt
 ```
 
-The pattern run at tt takes about 17 CPU minutes. The unit tests, the layout and its own rule
+The pattern run at tt takes 17 to 18 CPU minutes. The unit tests, the layout and its own rule
 check, both sign-off runs and the list of open items:
 
 ```
@@ -199,19 +199,20 @@ thread each):
 
 | Bench | Runs in CI | CPU a run | CPU in all | Minutes allowed |
 |---|---|---|---|---|
-| pattern (67 cycles) | 5 | 17.4 min | 87.0 min | 45 |
-| retention (2 ms settling, 21 cycles) | 10 | 7.6 min | 76.5 min | 30 |
-| access (11 cycles) | 10 | 4.6 min | 45.7 min | 20 |
-| sleep_entry (8 cycles) | 5 | 2.1 min | 10.3 min | 20 |
-| power (22 cycles) | 1 | 5.2 min | 5.2 min | 20 |
-| sa_offset (a command), and its planted fault | 155 and 30 | 2.9 s | 7.6 min | 5 |
-| clamp, clamp_startup | 60, 5 | 7.2 s, 23 s | 9.1 min | 5, 10 |
-| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.4 to 1 s | 3.4 min | 5 |
+| pattern (67 cycles) | 5 | 18.2 min | 90.8 min | 45 |
+| retention (2 ms settling, 21 cycles) | 10 | 7.8 min | 77.7 min | 30 |
+| access (11 cycles) | 10 | 4.6 min | 45.6 min | 20 |
+| sleep_entry (8 cycles) | 5 | 1.8 min | 9.1 min | 20 |
+| power (22 cycles) | 1 | 4.6 min | 4.6 min | 20 |
+| sa_offset (a command), and its planted fault | 155 and 30 | 2.9 s | 7.4 min | 5 |
+| clamp, clamp_startup | 60, 5 | 6.4 s, 22 s | 8.2 min | 5, 10 |
+| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.4 to 1 s | 3.0 min | 5 |
 
-That `.ci/run` took 33.4 minutes and 247 CPU minutes (14,725 s user and 97 s system, from
-`/usr/bin/time`), of which the sign-off of the macro's rows took 32.7 minutes and that of the
-drawn tile and array under one. This is above the aim of 200 CPU minutes for CI, so a machine
-with only 2 cores would need about 125 minutes, past the 120 after which CI is refused. The pattern
+That `.ci/run` took 33.3 minutes and 248 CPU minutes (14,814 s user and 91 s system, from
+`/usr/bin/time`; it printed 246m54s and 1m31s itself), of which the sign-off of the macro's rows
+took 32.7 minutes and that of the drawn tile and array under one. An earlier `.ci/run` on a clean
+clone, with the same figures, took 247 CPU minutes. This is above the aim of 200 CPU minutes for
+CI, so a machine with only 2 cores would need about 125 minutes, past the 120 after which CI is refused. The pattern
 and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements behind
 each choice of options and the cuts that were tried and failed.
 
