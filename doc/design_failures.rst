@@ -197,10 +197,12 @@ inside the VDD ramp, which had run with 2 us. The step had grown across the ramp
 bias chain's gates follow VDD. The ramps of VDD and SLEEP now carry a point every 0.25 us, which
 bounds the step while they rise, and TMAX is 2 us again after them. That ran both crossings, but
 the sparse solver then stopped at ss, 1.32 V, -40 C at 14 us as VDDA rose through 0.55 V, with a
-TMAX of 1 us as well. Of KLU, reltol=1e-4, backward Euler (maxord=1), KLU with backward Euler and
-a tighter abstol and chgtol, run with ngspice on the decks of the five sign-off corners and the
-eight crossings, KLU and the tighter tolerances ran all thirteen; backward Euler stopped at sf and
-KLU with backward Euler at ss, 1.32 V, -40 C. The start-up run now takes KLU. Every figure that
+TMAX of 1 us as well. At that crossing alone KLU, reltol=1e-4, backward Euler (maxord=1) and a
+tighter abstol and chgtol each ran, while rshunt=1e12 and gmin=1e-10 stopped as before. Of KLU,
+backward Euler, KLU with backward Euler, and the tighter abstol and chgtol, run with ngspice on the
+decks of the five sign-off corners and the eight crossings, KLU and the tighter tolerances ran all
+thirteen; backward Euler stopped at sf and KLU with backward Euler at ss, 1.32 V, -40 C. The
+start-up run now takes KLU, the cheaper of the two. Every figure that
 ran before and after agrees within 0.2 mV, and the five sign-off corners give the same four
 digits as before (``signoff sim signoff/sonde_ram.toml clamp_startup``).
 

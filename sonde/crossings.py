@@ -136,15 +136,24 @@ def read_table(path):
     return [dict(zip(header, (cell.strip() for cell in line.strip("|").split("|")))) for line in lines[2:]]
 
 
-def crossing_rows(crossing):
+def crossing_rows(crossing, abouts_of_bench):
     """The rows of a crossing's whole run, each replaced by the same row of any later rerun, with
-    the folder of the run that gave it."""
+    the folder of the run that gave it. A rerun drops the whole run's rows of its benches first, so
+    a rerun that gave no table leaves them unmeasured rather than showing an older deck's figure."""
     rows = {}
     found = False
-    folders = [folder_of(crossing)] + sorted(
-        (path for path in OUT.glob(f"{crossing.name}.*") if path.is_dir()),
-        key=lambda path: (path / "spec" / "table.md").stat().st_mtime if (path / "spec" / "table.md").is_file() else 0)
+    whole = folder_of(crossing)
+
+    def when(path):
+        table = path / "spec" / "table.md"
+        return (table if table.is_file() else path).stat().st_mtime
+
+    folders = [whole] + sorted((path for path in OUT.glob(f"{crossing.name}.*") if path.is_dir()), key=when)
     for folder in folders:
+        if folder != whole:
+            for bench in folder.name.split(".")[1:]:
+                for about in abouts_of_bench.get(bench, []):
+                    rows.pop(about, None)
         table = read_table(folder / "spec" / "table.md")
         if table is None:
             continue
@@ -235,7 +244,8 @@ def main(argv=None):
         chosen = args.bench or benches
         with ThreadPoolExecutor(max_workers=max(1, args.parallel)) as pool:
             list(pool.map(lambda crossing: run(crossing, chosen, args.j, rerun=bool(args.bench)), CROSSINGS))
-    results = {crossing.name: crossing_rows(crossing) for crossing in CROSSINGS}
+    abouts_of_bench = {bench: [every_row[name].get("about", name) for name in names] for _, bench, names in BLOCKS}
+    results = {crossing.name: crossing_rows(crossing, abouts_of_bench) for crossing in CROSSINGS}
     REPORT.write_text(report(results, rows))
     print(f"crossings: wrote {REPORT}")
     return 0

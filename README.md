@@ -100,7 +100,8 @@ klayout.db script that `make layout` runs. It writes `build/gds/sonde_bitcell_ti
 Metal1 across the row. Each column carries seven Metal2 tracks (WBL, VSS, REF, VSS, RBL, VSS,
 WBLB), so RBL and its reference line REF each have a VSS shield on both sides at the same space
 and extract alike. Tap columns with a substrate tie and an NWell tie stand at both array edges
-and after column 7. The array measures 47.88 um by 46.16 um (2248 um2 with its edge shapes).
+and after column 7. The array measures 47.88 um by 46.16 um on its cell and tap pitch, and
+48.08 um by 46.76 um (2248 um2) with its edge shapes.
 
 | Figure | Value |
 |---|---|
@@ -212,8 +213,8 @@ That `.ci/run` took 33.3 minutes and 248 CPU minutes (14,814 s user and 91 s sys
 `/usr/bin/time`; it printed 246m54s and 1m31s itself), of which the sign-off of the macro's rows
 took 32.7 minutes and that of the drawn tile and array under one. An earlier `.ci/run` on a clean
 clone, with the same figures, took 247 CPU minutes. This is above the aim of 200 CPU minutes for
-CI, so a machine with only 2 cores would need about 125 minutes, past the 120 after which CI is refused. The pattern
-and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements behind
+CI, so a machine with only 2 cores would need about 125 minutes, past the 120 after which CI is
+refused. The pattern and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements behind
 each choice of options and the cuts that were tried and failed.
 
 ## Ports
