@@ -211,7 +211,7 @@ Findings on the landed macro and the drawn array
      - Function-only runs take Gear and the default trtol, sleep entry and power a reltol of 2e-3
        as well, the retention run bounds its step by clock breakpoints, the offset bench bisects in
        one run, the planted sense amplifier fault reruns 30 samples at one corner, retention runs
-       once at ff and 1.32 V, and .ci/run prints its CPU time. The last .ci/run on a clean clone
+       once at ff and 1.32 V, and .ci/run prints its CPU time. A .ci/run on a clean clone
        took 248 CPU minutes against 347 before, with the drawn array and the clamp and REF rows
        added, so the 200-minute aim is still missed and a 2-core machine would need about 125
        minutes. The pattern and retention runs take two thirds of it. No fix yet for the rest.

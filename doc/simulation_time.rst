@@ -95,7 +95,7 @@ The pattern and retention runs therefore take the default reltol.
 Whole sign-off run
 ------------------
 
-The CPU time of each run below is its wall time in the sign-off of the last ``.ci/run`` on a clean
+The CPU time of each run below is its wall time in the sign-off of a ``.ci/run`` on a clean
 clone, which took 33.3 minutes and 248 CPU minutes on 8 cores (14,814 s user and 91 s system; one
 before it, with the same figures, took 33.4 and 247), with the
 figures of an earlier ``signoff run signoff/sonde_ram.toml -j 6``, which shared the machine with
