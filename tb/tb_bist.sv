@@ -60,6 +60,7 @@ module tb_bist #(
     logic        fail [MODELS];
 
     int done_cycle [MODELS];
+    int fail_cycle [MODELS];
 
     for (genvar model = 0; model < MODELS; model++) begin : g_lane
         bist_lane #(.MODEL(model)) lane (
@@ -118,17 +119,22 @@ module tb_bist #(
         bist_start = 1'b1;
         @(negedge clk);
         bist_start = 1'b0;
-        for (int model = 0; model < MODELS; model++) done_cycle[model] = -1;
+        for (int model = 0; model < MODELS; model++) begin
+            done_cycle[model] = -1;
+            fail_cycle[model] = -1;
+        end
         for (int cycle = 0; cycle < CYCLE_LIMIT; cycle++) begin
             if (busy[0]) $display("trace en=%0d we=%0d a=%h d=%h", ram_en[0], ram_we[0], ram_a[0], ram_d[0]);
             for (int model = 0; model < MODELS; model++) begin
                 if (done[model] && done_cycle[model] < 0) done_cycle[model] = cycle;
+                if (fail[model] && fail_cycle[model] < 0) fail_cycle[model] = cycle;
             end
             if (all_done()) break;
             @(negedge clk);
         end
         for (int model = 0; model < MODELS; model++) begin
-            $display("verdict model=%0d done=%0d fail=%0d cycles=%0d", model, done[model], fail[model], done_cycle[model]);
+            $display("verdict model=%0d done=%0d fail=%0d cycles=%0d fail_cycle=%0d",
+                     model, done[model], fail[model], done_cycle[model], fail_cycle[model]);
         end
 
         // functional leg with the controller done
