@@ -28,6 +28,7 @@ module sonde_bist (
 
     localparam logic [2:0] LAST_BACKGROUND = 3'd4;
 
+    logic       start_previous;
     logic       running;
     logic       checking;
     logic       done;
@@ -40,6 +41,7 @@ module sonde_bist (
     logic       check_inverse;
 
     logic        busy;
+    logic        start;
     logic        pair;
     logic        down;
     logic        write;
@@ -59,6 +61,9 @@ module sonde_bist (
             default: pattern = 16'h0000;
         endcase
     endfunction
+
+    // start on the rising edge of bist_start, so that a start held high runs once
+    assign start = bist_start && !start_previous && !busy;
 
     // decode the current operation
     assign busy = running | checking;
@@ -85,6 +90,7 @@ module sonde_bist (
     // sequence and check
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            start_previous <= 1'b0;
             running <= 1'b0;
             checking <= 1'b0;
             done <= 1'b0;
@@ -95,38 +101,41 @@ module sonde_bist (
             second <= 1'b0;
             check_background <= 3'd0;
             check_inverse <= 1'b0;
-        end else if (bist_start && !busy) begin
-            running <= 1'b1;
-            checking <= 1'b0;
-            done <= 1'b0;
-            fail <= 1'b0;
-            background <= 3'd0;
-            element <= W0;
-            count <= 4'd0;
-            second <= 1'b0;
         end else begin
-            // compare the word read at the last edge
-            if (checking && ram_q != expected) fail <= 1'b1;
-            if (checking && !running) done <= 1'b1;
-            checking <= running && !write;
-            check_background <= background;
-            check_inverse <= inverse;
+            start_previous <= bist_start;
+            if (start) begin
+                running <= 1'b1;
+                checking <= 1'b0;
+                done <= 1'b0;
+                fail <= 1'b0;
+                background <= 3'd0;
+                element <= W0;
+                count <= 4'd0;
+                second <= 1'b0;
+            end else begin
+                // compare the word read at the last edge
+                if (checking && ram_q != expected) fail <= 1'b1;
+                if (checking && !running) done <= 1'b1;
+                checking <= running && !write;
+                check_background <= background;
+                check_inverse <= inverse;
 
-            // step to the next operation
-            if (running) begin
-                if (pair && !second) begin
-                    second <= 1'b1;
-                end else begin
-                    second <= 1'b0;
-                    count <= count + 4'd1;
-                    if (last_operation) begin
-                        running <= 1'b0;
-                    end else if (last_count) begin
-                        if (element == R0) begin
-                            element <= W0;
-                            background <= background + 3'd1;
-                        end else begin
-                            element <= element + 3'd1;
+                // step to the next operation
+                if (running) begin
+                    if (pair && !second) begin
+                        second <= 1'b1;
+                    end else begin
+                        second <= 1'b0;
+                        count <= count + 4'd1;
+                        if (last_operation) begin
+                            running <= 1'b0;
+                        end else if (last_count) begin
+                            if (element == R0) begin
+                                element <= W0;
+                                background <= background + 3'd1;
+                            end else begin
+                                element <= element + 3'd1;
+                            end
                         end
                     end
                 end

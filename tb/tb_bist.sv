@@ -115,10 +115,11 @@ module tb_bist #(
         functional_pass("reset", 1'b1);
 
         // start every controller together and trace model 0
+        // Keep bist_start high to the end, so that a controller that restarts on a held start
+        // shows in the trace and the held lines.
         @(negedge clk);
         bist_start = 1'b1;
         @(negedge clk);
-        bist_start = 1'b0;
         for (int model = 0; model < MODELS; model++) begin
             done_cycle[model] = -1;
             fail_cycle[model] = -1;
