@@ -116,7 +116,7 @@ module tb_bist #(
 
         // start every controller together and trace model 0
         // Keep bist_start high to the end, so that a controller that restarts on a held start
-        // shows in the trace and the held lines.
+        // shows in the held lines and the functional reads that follow.
         @(negedge clk);
         bist_start = 1'b1;
         @(negedge clk);
