@@ -1,0 +1,463 @@
+sonde-ram datasheet
+===================
+
+sonde-ram is a 16-word by 16-bit static RAM macro on IHP SG13G2 for the always-on retention RAM of
+a microcontroller. It reads and writes one word per cycle at 50 MHz from a single 1.08 V to 1.32 V
+supply, from -40 C to 85 C. In sleep the array supply VDDA is cut from VDD and clamped at no less
+than 0.6 V, so the 256 bits are kept at a small fraction of the active leakage.
+
+Each row holds one word, so a write drives every cell of its row and no cell is ever half-selected.
+The cell is an 8T cell of sg13_lv devices. Its two-transistor read port pulls a single-ended read
+bitline (RBL) without touching the storage nodes, so a read disturbs a cell no more than holding
+does. Each column compares its RBL with its own reference line (REF), precharged to VREF, in a
+StrongARM sense amplifier, and a latch holds the result on Q until the next read.
+
+The 16 x 16 bitcell array is drawn (48.08 um by 46.76 um with its edge shapes) and every macro
+figure below is simulated with the array as extracted. The periphery (decoder, wordline drivers,
+precharge, sense amplifiers, control, delay chain and power switch) is still schematic, with
+estimated wire loads, so the macro has no complete layout yet.
+
+Block diagram
+-------------
+
+::
+
+    CLK EN WE A[3:0] SLEEP                  D[15:0]
+     |   |  |   |     |                        |
+    +v---v--v---v-----v--+  WREN_B      +------v--------------+
+    | control: kit flops |------------->| write driver x16    |
+    | for EN WE A D and  |              | (NOR2 pair)         |
+    | SLEEP, enables     |              +------+--------------+
+    +--+------+----+-----+                     | WBL, WBLB
+       | A    | CLK ^ early, last       +------v--------------+
+    +--v----+ |   +-+-----------+ RWL   |  8T array 16 x 16   |
+    | NAND- | +-->| delay chain | WWL   |  (VDDA)             |
+    | NOR   |     +-------------+------>|                     |
+    | decode|--> wordline drivers ----->+------+--------------+
+    +-------+    (RWLEN, WWLEN)                | RBL x16
+                                        +------v--------------+
+                            PCH_B, SAE  | RBL precharge, REF  |
+                            ----------->| node x16, StrongARM |<-- VREF (1 pF MIM)
+                                        | and NAND SR latch   |
+    VDD -+-[PMOS header]-+- VDDA        +------+--------------+
+         +-[stack and    |                     |
+         |  follower]----+                     Q[15:0]
+             ^ registered SLEEP
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - The rising edge registers EN, WE, A, D and SLEEP and starts the access
+   * - EN
+     - input
+     - 1 starts a read or a write in this cycle
+   * - WE
+     - input
+     - 1 writes D into word A, 0 reads word A
+   * - A[3:0]
+     - input
+     - Word address
+   * - D[15:0]
+     - input
+     - Write data
+   * - Q[15:0]
+     - output
+     - Read data, held until the next read
+   * - SLEEP
+     - input
+     - 1 opens the header and blocks every access (retention), registered on CLK like EN
+   * - VREF
+     - input
+     - Sense reference, VDD - 120 mV through its own source impedance
+   * - VDD
+     - supply
+     - 1.08 V to 1.32 V
+   * - VSS
+     - supply
+     - Ground
+
+Operation
+---------
+
+Every operation is registered at the rising edge of CLK. The macro was simulated at 50 MHz with a
+50% duty cycle, and every input changed 2 ns after a rising edge to set up the next cycle. While
+CLK is low the read bitlines and reference lines are precharged and every wordline is low. The
+wordlines rise only after an early tap of the delay chain, once the registered address has been
+decoded, and fall when CLK falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 18 40
+
+   * - Parameter
+     - Symbol
+     - Value
+     - Condition
+   * - Clock period, high and low time
+     - t_cycle
+     - 20 ns, 10 ns each
+     - 50 MHz, the only frequency simulated
+   * - Input setup before the rising CLK edge
+     - t_su
+     - 18 ns
+     - As simulated, for EN, WE, A, D and SLEEP
+   * - Input hold after the rising CLK edge
+     - t_h
+     - 2 ns
+     - As simulated, for EN, WE, A, D and SLEEP
+   * - Q valid after the rising CLK edge of a read
+     - t_access
+     - at most 5 ns
+     - 1.08 V, every corner, -40 C and 85 C (3.32 ns worst simulated)
+   * - First access after wake
+     - t_wake
+     - 20 ns
+     - One cycle from the edge that registers SLEEP low
+
+Read
+~~~~
+
+Set EN = 1, WE = 0 and the address A before the rising edge. The selected row drives its read
+bitlines, the sense amplifiers fire at the last tap of the delay chain, and all 16 bits of Q are
+valid t_access after the edge. Q holds this word through later write, idle and sleep cycles until
+the next read changes it. Sample Q at the rising edge that follows the read.
+
+Write
+~~~~~
+
+Set EN = 1, WE = 1, the address A and the data D before the rising edge. The write drivers drive
+every write bitline pair of the word from the registered data for the whole cycle, and the write
+wordline of row A rises once the address has settled. A read of any word may follow in the next
+cycle. Q does not change in a write cycle.
+
+Idle
+~~~~
+
+With EN = 0 no wordline rises and Q holds its value. WE, A and D are then ignored.
+
+Sleep and wake
+~~~~~~~~~~~~~~
+
+SLEEP is registered at the rising edge like EN. To enter sleep, set SLEEP = 1 with EN = 0 before an
+edge. A write registered at the edge before completes normally. At the edge that registers SLEEP,
+the PMOS header opens, the wordline and sense enables stay low, the read bitlines discharge and the
+write bitlines are held low. VDDA then falls from VDD until the array leakage equals the clamp
+current and stays there, at 0.645 V to 0.968 V over the corners. At -40 C this takes hundreds of
+microseconds. Keep EN = 0 for as long as SLEEP is 1. CLK may keep running or stay low during sleep,
+and Q holds the last read word.
+
+To wake the macro, set SLEEP = 0 with EN = 0 before an edge. That edge closes the header, and VDDA
+is charged back to VDD. The first read or write may be registered at the next edge, t_wake later.
+
+Power-up
+~~~~~~~~
+
+Power-up in sleep was simulated on the power switch and the extracted array alone, with VDD and the
+registered SLEEP rising together from 0 V in 10 us. VDDA is above 0.6 V 1 ms later at every
+corner. It passes 0.6 V within 24 us to 44 us, except at ss, -40 C, where it takes 381 us. The
+macro has no reset, so the registers, the array and Q start unknown. Treat the first edge as a
+wake, with SLEEP = 0 and EN = 0, and write each word before you read it. This sequence from
+power-up has not been simulated on the whole macro.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.08 V to 1.32 V
+   * - Temperature
+     - -40 C to 85 C
+   * - VREF
+     - VDD - 120 mV, through about 1 kOhm of the kit's poly resistor in the testbenches
+   * - Clock
+     - 50 MHz, 50% duty cycle
+   * - Input drive
+     - Kit buffer (sg13g2_buf_1, sg13g2_buf_2 for CLK) from a source with 100 ps edges
+   * - Q load
+     - Input of one sg13g2_buf_1 per bit
+   * - Process corners
+     - tt at 1.2 V and 27 C, ss and sf at 1.08 V and -40 C, ff at 1.32 V and 85 C, fs at 1.08 V
+       and 85 C; resistors and capacitors at their worst case with ss and their best case with ff
+
+A row that names its own supply or temperature below (for example the read access at 1.08 V) is
+simulated there at each process corner.
+
+Results
+-------
+
+Every figure comes from the sign-off runs of this design on transistors in ngspice.
+``sonde_ram`` in the Run column means ``signoff run signoff/sonde_ram.toml`` (the macro's rows) and
+``sonde_array`` means ``signoff run signoff/sonde_array.toml`` (the drawn tile alone). The Netlist
+column says what was simulated. "Extracted array" means the whole macro with the drawn array as
+extracted and the periphery as schematic. "Extracted tile" means the drawn cell with its tie
+column. Rows with samples use the kit's mismatch models with fixed seeds. The per-corner values are
+in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 13 20 8
+
+   * - Figure
+     - Limit
+     - Worst
+     - Where
+     - Netlist
+     - Run
+   * - Checkerboard and inverse, 512 bits, typical
+     - at least 512 bits
+     - 512 bits
+     - tt
+     - extracted array
+     - sonde_ram
+   * - Checkerboard and inverse, every corner
+     - at least 512 bits
+     - 512 bits
+     - every corner
+     - extracted array
+     - sonde_ram
+   * - Read access, CLK edge to last Q, 1.08 V, -40 C and 85 C
+     - at most 5 ns
+     - 3.32 ns
+     - ss, 85 C
+     - extracted array
+     - sonde_ram
+   * - Sense amplifier offset sigma, untrimmed, 30 samples
+     - at most 10 mV
+     - 6.31 mV
+     - ff
+     - schematic, extracted wire loads
+     - sonde_ram
+   * - Sense amplifier offset sigma, typical, 30 samples
+     - at most 7.5 mV
+     - 5.41 mV
+     - tt
+     - schematic, extracted wire loads
+     - sonde_ram
+   * - REF against RBL, total capacitance
+     - at most 0.3 fF
+     - 0.098 fF
+     - ff
+     - schematic, extracted wire loads
+     - sonde_ram
+   * - VDDA in retention, 1.08 V and 1.32 V
+     - at least 0.6 V
+     - 0.645 V
+     - ff, 1.08 V
+     - extracted array
+     - sonde_ram
+   * - VDDA in retention, mean - 3 sigma, 30 samples, 1.08 V
+     - at least 0.6 V
+     - 0.632 V
+     - ff
+     - schematic clamp, extracted array
+     - sonde_ram
+   * - VDDA 1 ms after power-up in sleep, 1.08 V
+     - at least 0.6 V
+     - 0.645 V
+     - ff
+     - schematic clamp, extracted array
+     - sonde_ram
+   * - Retention current, ff, 85 C, 1.32 V
+     - at most 300 nA
+     - 246 nA
+     - ff, 1.32 V
+     - extracted array
+     - sonde_ram
+   * - Data after sleep and wake
+     - at least 256 bits
+     - 256 bits
+     - every corner, both supplies
+     - extracted array
+     - sonde_ram
+   * - Word written in the cycle before sleep entry, read after wake
+     - at least 16 bits
+     - 16 bits
+     - every corner
+     - extracted array
+     - sonde_ram
+   * - Hold SNM, 0.6 V, 85 C, mean - 3 sigma, 30 samples
+     - at least 50 mV
+     - 193 mV
+     - fs
+     - extracted tile
+     - sonde_ram
+   * - Hold SNM, 0.5 V, 85 C, mean - 3 sigma, 30 samples (stretch)
+     - at least 40 mV
+     - 149 mV
+     - fs
+     - extracted tile
+     - sonde_ram
+   * - Hold SNM over RMS latch noise, 0.6 V, -40 C and 85 C (.noise estimate)
+     - at least 10
+     - 73
+     - fs, 85 C
+     - extracted tile, schematic inverter
+     - sonde_ram
+   * - Active power, 50 MHz, alternating read and write, 1.2 V, 27 C
+     - at most 150 uW
+     - 141 uW
+     - tt
+     - extracted array
+     - sonde_ram
+   * - Write margin, every sample, -40 C, 1.08 V
+     - at least 0 mV
+     - 303 mV
+     - sf
+     - schematic cell
+     - sonde_ram
+   * - Write margin sigma over mean, -40 C, 1.08 V
+     - at most 0.2
+     - 0.063
+     - sf
+     - schematic cell
+     - sonde_ram
+   * - Hold SNM of the drawn tile alone, 0.6 V, 85 C, mean - 3 sigma
+     - at least 50 mV
+     - 220 mV
+     - tt
+     - extracted tile
+     - sonde_array
+   * - Model read access against transistors
+     - at most 15%
+     - not run yet
+     - tt
+     - model
+     -
+   * - Self-test controller bench, reset test and routed flow
+     - no failure, unknown output, negative slack or violation
+     - not run yet
+     -
+     -
+     -
+
+The latch noise figure is an estimate. ngspice has no periodic noise analysis, so the opened latch
+is loaded by its twin and its ``.noise`` output is integrated from 1 Hz to 100 GHz at each held
+state. The retention current is drawn from VDD through the header and the clamp.
+
+.. list-table:: Figures at each corner (sonde_ram run)
+   :header-rows: 1
+
+   * - Corner
+     - Read access at 1.08 V, -40 C / 85 C
+     - VDDA in retention, 1.08 V / 1.32 V
+     - Offset sigma
+     - Hold SNM at 0.6 V, mean - 3 sigma
+     - SNM over noise, -40 C / 85 C
+   * - tt
+     - 2.37 / 2.72 ns
+     - 0.790 / 0.935 V
+     - 5.41 mV
+     - 220 mV
+     - 106 / 80
+   * - ss
+     - 2.89 / 3.32 ns
+     - 0.798 / 0.968 V
+     - 4.88 mV
+     - 232 mV
+     - 103 / 81
+   * - ff
+     - 1.95 / 2.29 ns
+     - 0.645 / 0.773 V
+     - 6.31 mV
+     - 199 mV
+     - 108 / 76
+   * - sf
+     - 2.41 / 2.76 ns
+     - 0.774 / 0.905 V
+     - 4.95 mV
+     - 217 mV
+     - 97 / 78
+   * - fs
+     - 2.36 / 2.74 ns
+     - 0.728 / 0.876 V
+     - 5.58 mV
+     - 193 mV
+     - 99 / 73
+
+Plots
+-----
+
+The plots are drawn by ``doc/plots.py`` from the files of a sign-off run of
+``signoff/sonde_ram.toml``. After a run, you can draw them again with
+``python3 doc/plots.py build/signoff``.
+
+.. figure:: access_temperature.png
+
+   Read access from the CLK edge to the last Q bit at 1.08 V against temperature at each corner
+   (access testbench, sonde_ram run, extracted array).
+
+.. figure:: retention_supply.png
+
+   VDDA in sleep against VDD at each corner (retention testbench, sonde_ram run, extracted array).
+
+.. figure:: hold_butterfly.png
+
+   Butterfly of the extracted tile at 0.6 V and 85 C, typical corner, mismatch sample 1, with the
+   largest square in each lobe (hold_snm testbench, sonde_ram run).
+
+.. figure:: latch_noise.png
+
+   Output noise of the opened latch at 0.6 V, typical corner, 85 C, at both held states, with the
+   RMS from 1 Hz to 100 GHz (latch_noise testbench, sonde_ram run, .noise estimate).
+
+.. figure:: sa_offset.png
+
+   Sense amplifier input offset of the 30 mismatch samples at each corner, stacked, with the
+   extracted wire loads (sa_offset testbench, sonde_ram run, schematic).
+
+.. figure:: sonde_array.png
+
+   The drawn 16 x 16 array and a close-up of its middle tap column (``layout/plot_array.py``).
+
+Real-number model
+-----------------
+
+``rtl/sonde_ram_model.sv`` is a SystemVerilog model of the macro with the same pins, in which VREF,
+VDD and VSS are real numbers. It holds the data in an array and times each read from the equations
+of the read path. The read bitline of a column that reads 0 falls as
+V_RBL(t) = VDD - I_read (t - t_wl) / C_RBL after its wordline rises at t_wl. At SAE the sense
+amplifier decides in t_sense = t_0 + tau ln(V_1 / dV), where dV = VREF - V_RBL, and the access time
+is t_access = t_sae + t_sense + t_q. The parameters come from block simulations at the same corner.
+Its agreement with the transistor access time will be given here with the run that measures it.
+
+Self-test controller
+--------------------
+
+``rtl/sonde_bist.sv`` is a March C- self-test controller, synthesised on sg13g2_stdcell and placed
+beside the macro. It runs w0, up r0 w1, up r1 w0, down r0 w1, down r1 w0, r0 over the 16 words once
+for each data background 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, so that coupling between bits
+of one word is covered. A multiplexer ahead of the macro's inputs hands them to the controller
+while it runs and to your logic otherwise. The controller reads Q at the edge after each read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - BIST_START
+     - input
+     - Starts the test
+   * - BIST_DONE
+     - output
+     - Reports that the test has finished
+   * - BIST_FAIL
+     - output
+     - Reports that a read returned a word other than the one expected
+
+Its bench, reset test and routed timing will be given here with their runs.
