@@ -6,7 +6,7 @@ CONFIG = signoff/sonde_ram.toml
 CONFIGS = signoff/sonde_array.toml signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit rules signoff pending generated layout crossings pattern bench sa_offset_100 clean
+.PHONY: test unit rules signoff pending generated layout crossings pattern bench sa_offset_100 bist model_random plots clean
 
 test: unit layout rules signoff pending
 
@@ -39,6 +39,8 @@ generated:
 	$(PYTHON) -m sonde.retention deck > benches/tran_retention.sp
 	$(PYTHON) -m sonde.clamp deck > benches/tran_clamp.sp
 	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
+	$(PYTHON) -m sonde.model timing-deck > benches/tran_model_timing.sp
+	$(PYTHON) -m sonde.model column-deck > benches/tran_model_column.sp
 
 # Drawn cell tile and array, written to build/gds (needs the klayout module)
 layout:
@@ -62,6 +64,25 @@ bench:
 SA_CORNER ?= ff
 sa_offset_100:
 	signoff sim $(CONFIG) sa_offset --corner $(SA_CORNER) --samples 100 -j 2 --out build/sa_offset_100
+
+# Self-test bench alone, outside signoff
+bist:
+	$(PYTHON) -m sonde.bist
+
+# 100,000 random reads, writes, idle and sleep cycles of the model against a reference memory,
+# a record kept outside CI (doc/records.rst)
+RANDOM_CYCLES ?= 100000
+RANDOM_SEED ?= 1
+model_random:
+	mkdir -p build/model_random
+	iverilog -g2012 -o build/model_random/random.vvp -Psonde_ram_model_random_tb.CYCLES=$(RANDOM_CYCLES) \
+		-Psonde_ram_model_random_tb.SEED=$(RANDOM_SEED) rtl/sonde_ram_model.sv tb/sonde_ram_model_random_tb.sv
+	vvp -n build/model_random/random.vvp | tee build/model_random/random.log
+	@! grep -q "^error" build/model_random/random.log
+
+# Datasheet plots in doc/ from the sign-off run in build/signoff (make signoff first)
+plots:
+	$(PYTHON) doc/plots.py build/signoff
 
 clean:
 	rm -rf build

@@ -189,16 +189,23 @@ Findings on the landed macro and the drawn array
      - The circuit fault that must move the model. A slower SAE path moves the model and its
        transistor reference alike, so the agreement row alone catches nothing.
      - medium
-     - The model will also print its read margin and access time, held by project rows at every
-       corner. Not built yet.
-     - open, listed in signoff/pending (model, fault_model)
+     - The model bench also prints the model's read margin at SAE (the input difference less the
+       75 mV offset allowance, worst bit of the access sequence) and its access time, held by the
+       project rows model_read_margin (at least 0 mV) and model_access (at most 5 ns) at every
+       corner. The planted slip takes SAE from the early tap inside the control block, which the
+       model's timing run instantiates, and drives the read margin to -109 mV at ss (one run of
+       the patched copy here).
+     - [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin"
    * - R14
      - The logic fault "a down element counts up" leaves every verdict of the self-test bench
        right.
      - medium
-     - The self-test bench will compare the controller's trace with a reference March C- sequence.
-       Not built yet.
-     - open, listed in signoff/pending (march_controller, fault_logic)
+     - The self-test bench compares the controller's 801 busy cycles with a reference March C-
+       sequence from sonde.march and counts every differing step. With the planted fault (down
+       r1 w0 counting up) every verdict stays right and 160 steps differ. The same slip in down r0
+       w1 is also caught by the verdict of the inter-word coupling copy whose aggressor is above
+       its victim.
+     - [[fault]] tests/faults/bist_down_counts_up.patch, fails = "spec:bist_bench"
    * - R15
      - The layout fault "a tap column left out" leaves LVS matched and LU.b unflagged at this pitch.
      - medium
@@ -219,9 +226,14 @@ Findings on the landed macro and the drawn array
    * - R17
      - The model fault planted where the model's block runs cannot see it.
      - medium
-     - The slip will be planted inside a listed schematic block that the block runs instantiate.
-       Not built yet.
-     - open, listed in signoff/pending (fault_model)
+     - The slip is planted in sonde_control, which the model's timing run instantiates with the
+       delay chain, decoder, wordline drivers and the sense amplifiers that load SAE. The control
+       block already gates SAE with RWLEN, so the slip that the review named first is the design
+       itself; the planted one takes the early tap in place of the last. SAE then rises only
+       0.13 ns after RWL at ss and the stored 0 is read against a difference of the wrong sign.
+       Under the fault the model gives no access time and skips the transistor run, so each
+       corner's rerun takes about 35 s.
+     - [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin"
    * - R18
      - The layout fault as a patch to the layout script. The sign-off command builds nothing, so
        the copy would keep the unpatched GDS.
@@ -232,6 +244,8 @@ Findings on the landed macro and the drawn array
    * - R19
      - The self-test multiplexer's functional leg is never driven by any check.
      - medium
-     - The self-test bench will write and read every word through the functional leg. Not built
-       yet.
-     - open, listed in signoff/pending (march_controller)
+     - The self-test bench writes and reads every word through the functional leg with two data
+       patterns (0xA5C3 XOR the word, and its inverse), after reset and again with the
+       controller done, and counts every wrong bit of the 1,024 read. A D[3]/D[4] crossing tried
+       in a copy gave 64 wrong bits.
+     - bist bench, failures figure

@@ -3,15 +3,16 @@
 `timescale 1ns / 1ps
 
 module sonde_ram_model #(
-    // read path at the typical corner, 1.2 V, 27 C; the model bench overrides them at each corner
-    parameter real T_WL_NS = 1.2,
-    parameter real T_SAE_NS = 1.6,
-    parameter real I_READ_UA = 40.0,
-    parameter real C_RBL_FF = 40.0,
-    parameter real T0_NS = 0.2,
-    parameter real TAU_NS = 0.1,
+    // read path at the typical corner, 1.2 V, 27 C, from the model bench's block runs there;
+    // the model bench sets them at each corner
+    parameter real T_WL_NS = 1.211,
+    parameter real T_SAE_NS = 1.653,
+    parameter real I_READ_UA = 48.87,
+    parameter real C_RBL_FF = 40.73,
+    parameter real T0_NS = 0.2634,
+    parameter real TAU_NS = 0.02715,
     parameter real V1_V = 1.2,
-    parameter real T_Q_NS = 0.1,
+    parameter real T_Q_NS = 0.0812,
     // sense amplifier offset allowance: six times the offset sigma limit plus the mean offset bound
     parameter real OFFSET_ALLOWANCE_V = 0.075
 ) (
