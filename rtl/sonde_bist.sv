@@ -113,8 +113,9 @@ module sonde_bist (
                 count <= 4'd0;
                 second <= 1'b0;
             end else begin
-                // compare the word read at the last edge
-                if (checking && ram_q != expected) fail <= 1'b1;
+                // compare the word read at the last edge; written as an OR so that an unknown
+                // word in simulation makes the verdict unknown instead of passing
+                fail <= fail | (checking && ram_q != expected);
                 if (checking && !running) done <= 1'b1;
                 checking <= running && !write;
                 check_background <= background;
