@@ -21,7 +21,7 @@ export OR_SEED = 1
 # Floorplan
 export DIE_AREA = 0 0 150 150
 export CORE_AREA = 20 20 130 130
-export PLACE_DENSITY = 0.6
+export PLACE_DENSITY = 0.45
 
 # Clock tree within the fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
