@@ -6,7 +6,7 @@ CONFIG = signoff/sonde_ram.toml
 CONFIGS = signoff/sonde_array.toml signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit rules signoff pending generated layout crossings pattern bench sa_offset_100 bist model_random plots clean
+.PHONY: test unit rules signoff pending generated layout crossings pattern bench sa_offset_100 bist bist_flow bist_layout model_random plots clean
 
 test: unit layout rules signoff pending
 
@@ -68,6 +68,13 @@ sa_offset_100:
 # Self-test bench alone, outside signoff
 bist:
 	$(PYTHON) -m sonde.bist
+
+# Self-test controller through the OpenROAD flow, and its picture for the datasheet
+bist_flow:
+	bash flow/bist_flow.sh
+
+bist_layout: bist_flow
+	klayout -zz -r flow/bist_layout.py -rd gds=build/bist_flow/results/ihp-sg13g2/sonde_bist/base/6_final.gds -rd png=doc/bist_layout.png
 
 # 100,000 random reads, writes, idle and sleep cycles of the model against a reference memory,
 # a record kept outside CI (doc/records.rst)
