@@ -331,18 +331,48 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - tt
      - extracted tile
      - sonde_array
-   * - Model read access against transistors
+   * - Model read access against transistors, 1.2 V, 27 C
      - at most 15%
-     - not run yet
+     - 2.63%
      - tt
+     - model, extracted array
+     - sonde_ram
+   * - Model read margin at SAE beyond the offset allowance
+     - at least 0 mV
+     - 45 mV
+     - every corner
      - model
+     - sonde_ram
+   * - Model read access, CLK edge to last Q
+     - at most 5 ns
+     - 2.81 ns
+     - ss
+     - model
+     - sonde_ram
+   * - Self-test bench around the model, failed checks
+     - 0
+     - 0
      -
-   * - Self-test controller bench, reset test and routed flow
-     - no failure, unknown output, negative slack or violation
-     - not run yet
+     - Verilator
+     - sonde_ram
+   * - Self-test reset test, outputs unknown after reset
+     - 0
+     - 0
      -
+     - Icarus Verilog
+     - sonde_ram
+   * - Routed self-test controller, setup and hold slack, slow and fast, 5% derate
+     - at least 0 ns
+     - 11.33 ns, 0.128 ns
+     - slow, fast
+     - OpenROAD
+     - sonde_ram
+   * - Routed self-test controller, routing and antenna violations
+     - 0
+     - 0
      -
-     -
+     - OpenROAD
+     - sonde_ram
 
 The latch noise figure is an estimate. ngspice has no periodic noise analysis, so the opened latch
 is loaded by its twin and its ``.noise`` output is integrated from 1 Hz to 100 GHz at each held
@@ -431,8 +461,73 @@ VDD and VSS are real numbers. It holds the data in an array and times each read 
 of the read path. The read bitline of a column that reads 0 falls as
 V_RBL(t) = VDD - I_read (t - t_wl) / C_RBL after its wordline rises at t_wl. At SAE the sense
 amplifier decides in t_sense = t_0 + tau ln(V_1 / dV), where dV = VREF - V_RBL, and the access time
-is t_access = t_sae + t_sense + t_q. The parameters come from block simulations at the same corner.
-Its agreement with the transistor access time will be given here with the run that measures it.
+is t_access = t_sae + t_sense + t_q. The parameters come from block simulations at the same corner, which the model testbench of the
+sonde_ram run makes: a timing run of the control block, delay chain, decoder, wordline drivers
+and the sense amplifiers that load SAE gives t_wl and t_sae, one column of 16 cells gives I_read
+and C_RBL, and three sense amplifiers at 40, 120 and 360 mV give t_0, tau and t_q (V_1 = VDD). A
+bit whose dV does not exceed 75 mV, six times the offset sigma limit and the mean-offset bound,
+reads as X.
+
+.. list-table:: Model parameters and access time (model testbench, sonde_ram run)
+   :header-rows: 1
+
+   * - Corner
+     - t_wl
+     - t_sae
+     - I_read
+     - C_RBL
+     - t_0
+     - tau
+     - t_q
+     - Access
+   * - tt, 1.2 V, 27 C
+     - 1.211 ns
+     - 1.653 ns
+     - 48.9 uA
+     - 40.7 fF
+     - 0.263 ns
+     - 0.027 ns
+     - 0.081 ns
+     - 2.061 ns
+   * - ss, 1.08 V, -40 C
+     - 1.682 ns
+     - 2.128 ns
+     - 26.6 uA
+     - 40.8 fF
+     - 0.468 ns
+     - 0.041 ns
+     - 0.125 ns
+     - 2.810 ns
+   * - ff, 1.32 V, 85 C
+     - 0.994 ns
+     - 1.421 ns
+     - 72.8 uA
+     - 40.7 fF
+     - 0.185 ns
+     - 0.022 ns
+     - 0.060 ns
+     - 1.720 ns
+   * - sf, 1.08 V, -40 C
+     - 1.394 ns
+     - 1.782 ns
+     - 31.3 uA
+     - 40.9 fF
+     - 0.377 ns
+     - 0.035 ns
+     - 0.106 ns
+     - 2.341 ns
+   * - fs, 1.08 V, 85 C
+     - 1.570 ns
+     - 2.145 ns
+     - 37.2 uA
+     - 40.9 fF
+     - 0.320 ns
+     - 0.035 ns
+     - 0.101 ns
+     - 2.643 ns
+
+At tt the whole macro in transistors reads in 2.117 ns, so the model is 2.63% fast. You can use
+the model in your own simulation with its typical parameters, which are its defaults.
 
 Self-test controller
 --------------------
@@ -450,14 +545,45 @@ while it runs and to your logic otherwise. The controller reads Q at the edge af
    * - Pin
      - Direction
      - Function
-   * - BIST_START
+   * - clk, rst_n
      - input
-     - Starts the test
-   * - BIST_DONE
+     - The macro's clock, and an asynchronous reset, low active
+   * - bist_start
+     - input
+     - Starts the test on its rising edge
+   * - en, we, a[3:0], d[15:0]
+     - input
+     - Your logic's access, passed to the macro while the controller is idle
+   * - ram_en, ram_we, ram_a[3:0], ram_d[15:0]
+     - output
+     - To the macro's EN, WE, A and D
+   * - ram_q[15:0]
+     - input
+     - From the macro's Q
+   * - bist_busy
+     - output
+     - High while the test runs
+   * - bist_done
      - output
      - Reports that the test has finished
-   * - BIST_FAIL
+   * - bist_fail
      - output
      - Reports that a read returned a word other than the one expected
 
-Its bench, reset test and routed timing will be given here with their runs.
+``bist_start`` starts the test on its rising edge, so a start held high runs once. ``bist_busy``
+is high for the 801 cycles of the test, ``bist_done`` rises when the last read has been checked and
+stays high until the next start, and ``bist_fail`` is set by the first word that differs from the
+one expected and stays set. SLEEP is not passed through the multiplexer, so your logic must hold it
+low during the test. The test ends with every word holding 0x00FF.
+
+The self-test bench of the sonde_ram run ran the controller around the model and around model
+copies with a stuck bit, two aliased words, a coupling inside one word and two couplings between
+words on bit 15. It found no step that differs from the reference March C- sequence, no wrong
+verdict and no wrong bit through the functional leg. With reset held, no output was unknown. The
+controller routed on sg13g2_stdcell in 414 cells and 4567 um2 with no routing or antenna
+violation, and with 11.33 ns of setup slack and 0.128 ns of hold slack at the slow and fast
+corners with a 5% derate.
+
+.. figure:: bist_layout.png
+
+   The routed self-test controller on a 150 um by 150 um die (``flow/bist_layout.py``).

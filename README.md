@@ -12,7 +12,9 @@ stability therefore equals hold stability, and the latch is sized for hold margi
 The retention margin is judged with a noise-aware figure: the worst hold SNM over the RMS noise of
 the opened latch, integrated from 1 Hz to 100 GHz from `.noise` (an estimate, since ngspice has no
 periodic noise analysis). The bitcell array is drawn and simulated as extracted, and the periphery
-is still schematic.
+is still schematic. A real-number SystemVerilog model of the macro takes its read-path parameters
+from block runs at each corner, and a March C- self-test controller on sg13g2_stdcell, placed in
+front of the macro, is taken through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -71,11 +73,17 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Write margin, every sample, sf, -40 C, 1.08 V | above 0 mV | 303 mV | sf | schematic cell |
 | Write margin sigma over mean, sf, -40 C, 1.08 V | at most 0.2 | 0.063 | sf | schematic cell |
 | Hold SNM of the drawn tile alone, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 220 mV | tt | extracted tile (`sonde_array.toml`) |
-| Model against transistors, access time | at most 15% | not built | | |
-| March C- controller bench, reset test, flow | 0 failures, 0 unknowns, no negative slack | not built | | |
+| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 2.63% | tt | model and extracted array |
+| Model read margin at SAE beyond the 75 mV offset allowance | at least 0 mV | 45 mV | every corner | model |
+| Model read access, clock edge to last Q | at most 5 ns | 2.81 ns | ss | model |
+| Self-test bench around the model: failed checks | 0 | 0 | | Verilator |
+| Self-test reset test: outputs unknown after reset | 0 | 0 | | Icarus Verilog |
+| Routed controller, worst setup slack, slow and fast, 5% derate | at least 0 ns | 11.33 ns | slow | OpenROAD |
+| Routed controller, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | fast | OpenROAD |
+| Routed controller, routing and antenna violations | 0 | 0 | | OpenROAD |
 
 The write-margin rows, the sleep-entry row, the typical-corner offset row, the REF row, the clamp
-mismatch row and the start-up row are the project's own. The hold SNM row of the tile alone holds
+mismatch row, the start-up row and the model's margin and access rows are the project's own. The hold SNM row of the tile alone holds
 at the typical corner only, as its locked row asks.
 
 Read access per corner at 1.08 V (ns, -40 C / 85 C): tt 2.37 / 2.72, ss 2.89 / 3.32, ff 1.95 /
@@ -90,6 +98,60 @@ samples at 1.08 V has mean - 3 sigma of 0.632 V at ff and 0.715 V at fs.
 Active power rose from 124 uW to 141 uW when the array was drawn. The drawn read bitline carries
 26 fF of wire and each wordline 17 to 19 fF, where 4 to 5 fF had been estimated. The VREF source
 delivers 0.03 uW of it.
+
+## Model
+
+`rtl/sonde_ram_model.sv` has the macro's pins, with VREF, VDD and VSS as real numbers, and reads
+like the equations of the read path. The selected wordline rises t_wl after CLK, the RBL of a
+column that reads 0 falls as V_RBL(t) = VDD - I_read (t - t_wl) / C_RBL, SAE rises at t_sae, the
+sense amplifier decides in t_sense = t_0 + tau ln(V_1 / dV) with dV the difference between RBL
+and VREF at SAE, and Q follows t_q later. A read whose dV does not exceed the offset allowance
+(75 mV, six times the offset sigma limit and the mean-offset bound) gives X on that bit.
+
+The model bench (`python3 -m sonde.model`, a sign-off command) measures the parameters at its
+corner in two ngspice runs of the listed blocks. `benches/tran_model_timing.sp` holds the control
+block, the delay chain, the decoder, the 16 wordline drivers and the 16 precharge and sense
+amplifier pairs that load PCH_B and SAE, with one row of cells on the timed wordline, and gives
+t_wl and t_sae of a read after a read with every address bit changing.
+`benches/tran_model_column.sp` discharges one column of 16 cells through one read port for I_read
+and C_RBL, and fires three sense amplifiers at 40, 120 and 360 mV for t_0 and tau (V_1 = VDD) and
+t_q into a Q load. Both decks carry the extracted RBL, REF and wordline capacitance. The bench
+then runs the model through the access sequence in Icarus Verilog and, at tt only, the transistor
+access deck of the whole macro, and prints `access_error_pct`, `t_access_ns` and `read_margin_mv`.
+At the other corners it runs the block decks alone, about 35 s in all.
+
+| Corner | t_wl | t_sae | I_read | C_RBL | t_0 | tau | t_q | Model access |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 1.211 ns | 1.653 ns | 48.9 uA | 40.7 fF | 0.263 ns | 0.027 ns | 0.081 ns | 2.061 ns |
+| ss, 1.08 V, -40 C | 1.682 ns | 2.128 ns | 26.6 uA | 40.8 fF | 0.468 ns | 0.041 ns | 0.125 ns | 2.810 ns |
+| ff, 1.32 V, 85 C | 0.994 ns | 1.421 ns | 72.8 uA | 40.7 fF | 0.185 ns | 0.022 ns | 0.060 ns | 1.720 ns |
+| sf, 1.08 V, -40 C | 1.394 ns | 1.782 ns | 31.3 uA | 40.9 fF | 0.377 ns | 0.035 ns | 0.106 ns | 2.341 ns |
+| fs, 1.08 V, 85 C | 1.570 ns | 2.145 ns | 37.2 uA | 40.9 fF | 0.320 ns | 0.035 ns | 0.101 ns | 2.643 ns |
+
+At tt the transistors give 2.117 ns, so the model is 2.63% fast. The read margin is 45 mV at every
+corner, set by a 1, whose RBL stays at VDD 120 mV above VREF. The planted slip in the control block
+(SAE from the early tap) takes it to -109 mV at ss. `make model_random` runs the model through
+100,000 random cycles against a reference memory (doc/records.rst).
+
+## Self-test controller
+
+`rtl/sonde_bist.sv` runs March C- (w0; up r0 w1; up r1 w0; down r0 w1; down r1 w0; r0) over the
+16 words for each background 0x0000, 0x5555, 0x3333, 0x0F0F and 0x00FF, 801 cycles in all, and
+holds a multiplexer that hands the macro's EN, WE, A and D to the controller while it is busy. It
+starts on a rising edge of `bist_start`, compares Q at the edge after each read, and reports on
+`bist_done` and a sticky `bist_fail`. The bist bench (`python3 -m sonde.bist`) runs a Verilator
+testbench of six controllers, each around a copy of the model: the good one, and copies with a
+stuck bit, two aliased words, a coupling inside one word, and two couplings between words on
+bit 15, which is 0 in every background. It counts every step where the good lane's address,
+operation or data differ from the reference sequence of `sonde/march.py`, every wrong verdict, and
+every wrong bit of 64 reads through the functional leg with the controller idle. An Icarus test
+holds reset with Q unknown and counts the outputs that are X or Z.
+
+`flow/bist_flow.sh` takes the controller through the kit's stock OpenROAD flow on sg13g2_stdcell
+at 50 MHz, with the slow and fast corners and a 5% derate, and times each corner alone on the
+routed design. The routed block has 394 cells in 4445 um2 (150 um by 150 um die).
+
+![Routed self-test controller](doc/bist_layout.png)
 
 ## Drawn array
 
@@ -142,7 +204,10 @@ the IHP SG13G2 PDK under `$PDK_ROOT`. It runs `signoff run signoff/sonde_array.t
 `signoff run signoff/sonde_ram.toml`, and the last line of each run is its verdict. Only a last
 line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure stands in
 `signoff/pending`, which `make test` prints at the end. The Python measurements and tests need
-numpy, scipy, pytest and klayout (`.ci/run` installs them).
+numpy, scipy, pytest, klayout and matplotlib (`.ci/run` installs them). The model, the self-test
+benches and the flow need Icarus Verilog, Verilator, OpenROAD, Yosys, KLayout and
+OpenROAD-flow-scripts under `$FLOW_HOME`. `make plots` draws the datasheet plots in `doc/` from the
+sign-off run in `build/signoff`.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 that the sign-off corners leave out, and writes `doc/crossings.rst`. Four crossings run at once
@@ -240,9 +305,12 @@ edge that registered it.
 | Path | Contents |
 |---|---|
 | `cells/` | One block a file, hand-written SPICE; `sonde_array.sp` is written by `sonde_array.py` |
-| `benches/` | ngspice testbenches, one a behaviour, named by analysis; `*_stimulus.sp`, `initial_state.sp` and `tran_retention.sp` are written by the `sonde` modules (`make generated`) |
-| `sonde/` | Measurements: butterfly SNM, PSD integration, latch noise, pattern, access, power and retention checks, sense amplifier offset and its extracted loads, the clamp benches, and the crossing runs |
+| `benches/` | ngspice testbenches, one a behaviour, named by analysis; `*_stimulus.sp`, `initial_state.sp`, `tran_retention.sp`, the clamp decks and the model decks are written by the `sonde` modules (`make generated`) |
+| `sonde/` | Measurements: butterfly SNM, PSD integration, latch noise, pattern, access, power and retention checks, sense amplifier offset and its extracted loads, the clamp benches, the crossing runs, the model bench and the self-test bench with its reference March C- sequence |
 | `tests/` | Unit tests of the measurements, their input cases and the planted faults |
 | `layout/` | The drawn bitcell, its tile and the array (`make layout` writes `build/gds/`), the plot of the array, and the own check of LU.b and the wide-line spacing |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
-| `doc/` | Design review findings, design failures, crossings, simulation time and the plot of the drawn array |
+| `rtl/` | The real-number model and the self-test controller, SystemVerilog |
+| `tb/` | Testbenches of the model (access sequence, random run) and of the controller (Verilator bench, Icarus reset test) |
+| `flow/` | The controller's OpenROAD flow script, its configuration, constraints and picture |
+| `doc/` | The datasheet and its plots (`plots.py` draws them from a sign-off run), design review findings, design failures, crossings, records, simulation time and the plot of the drawn array |
