@@ -213,3 +213,13 @@ The first ``.ci/run`` on a clean clone with the drawn array ended with "CPU time
 processes (user, system): 0m0.000s 0m0.000s", against 14,725 s user from ``/usr/bin/time``. The
 script read ``times`` through a command substitution, which runs it in a subshell with no
 children. It now writes ``times`` to a file and prints the children's line.
+
+Model parameters lost on the way to Icarus Verilog
+--------------------------------------------------
+
+The first model bench at ss gave a model access time of 2.282 ns, while the same parameters typed
+by hand gave 2.810 ns. The wordline and SAE times came from numpy, and the bench wrote each
+parameter override with Python's ``repr``, which prints a numpy number with its type name, so
+iverilog did not read those values. The bench now writes every override as a plain number. The
+first version of the model's access testbench also printed nothing, because it waited on an
+expression of ``$realtime``, which no event ever wakes. It now waits with a delay.
