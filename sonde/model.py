@@ -66,6 +66,17 @@ COLUMN_WAVES = ["rwl", "rbl", "iread", "sae"] + [
 
 SIMULATOR_TIMEOUT_S = 600
 
+# supplies of both block decks, the sense reference as the macro sees it
+SUPPLIES = [
+    "VVDD vdd 0 {vdd}",
+    "VVDDB vddb 0 {vdd}",
+    "",
+    "* sense reference through 1 kOhm of poly, with the macro's decoupling",
+    "VVREF vref_source 0 {vdd-0.12}",
+    "XRVREF vref_source vref 0 rppd w=0.5e-6 l=2e-6",
+    "XCVREF vref 0 cap_cmim w=26u l=26u",
+]
+
 
 @dataclass
 class Parameters:
@@ -113,13 +124,7 @@ def timing_deck():
     lines += [
         "",
         "* supplies, the macro apart from the bench drivers",
-        "VVDD vdd 0 {vdd}",
-        "VVDDB vddb 0 {vdd}",
-        "",
-        "* sense reference through 1 kOhm of poly, with the macro's decoupling",
-        "VVREF vref_source 0 {vdd-0.12}",
-        "XRVREF vref_source vref 0 rppd w=0.5e-6 l=2e-6",
-        "XCVREF vref 0 cap_cmim w=26u l=26u",
+        *SUPPLIES,
         "",
         f"* reads of row {FIRST_ROW} and then row {TIMED_ROW}, every address bit changing",
     ]
@@ -218,13 +223,7 @@ def column_deck():
         ".param c_rwl_wire=19f",
         "",
         "* supplies",
-        "VVDD vdd 0 {vdd}",
-        "VVDDB vddb 0 {vdd}",
-        "",
-        "* sense reference through 1 kOhm of poly, with the macro's decoupling",
-        "VVREF vref_source 0 {vdd-0.12}",
-        "XRVREF vref_source vref 0 rppd w=0.5e-6 l=2e-6",
-        "XCVREF vref 0 cap_cmim w=26u l=26u",
+        *SUPPLIES,
         "",
         "* precharge release, wordline and sense enable",
         f"VCLK clk_source 0 {pwl([(0, 0), (FIRST_EDGE_NS, 0), (FIRST_EDGE_NS + EDGE_NS, '{vdd}')])}",
