@@ -220,8 +220,10 @@ Findings on the landed macro and the drawn array
        one run, the planted sense amplifier fault reruns 30 samples at one corner, retention runs
        once at ff and 1.32 V, and .ci/run prints its CPU time. A .ci/run on a clean clone
        took 248 CPU minutes against 347 before, with the drawn array and the clamp and REF rows
-       added, so the 200-minute aim is still missed and a 2-core machine would need about 125
-       minutes. The pattern and retention runs take two thirds of it. No fix yet for the rest.
+       added. With the model, the self-test benches and the flow it took 275 CPU minutes and
+       36.7 minutes on 8 cores, so the 200-minute aim is still missed and a 2-core machine would
+       need about 140 minutes. The pattern and retention runs take two thirds of it. No fix yet
+       for the rest.
      - doc/simulation_time.rst; the CPU time printed at the end of every CI run
    * - R17
      - The model fault planted where the model's block runs cannot see it.

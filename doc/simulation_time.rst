@@ -95,70 +95,88 @@ The pattern and retention runs therefore take the default reltol.
 Whole sign-off run
 ------------------
 
-The CPU time of each run below is its wall time in the sign-off of a ``.ci/run`` on a clean
-clone, which took 33.3 minutes and 248 CPU minutes on 8 cores (14,814 s user and 91 s system; one
-before it, with the same figures, took 33.4 and 247), with the
-figures of an earlier ``signoff run signoff/sonde_ram.toml -j 6``, which shared the machine with
-``make crossings`` on 2 more cores and took 44.6 minutes and 260 CPU minutes. The two runs gave
-the same 112 values. Between them the clamp start-up deck gained its ramp points and KLU.
+The CPU time of each run below is its wall time in the sign-off of a ``.ci/run`` on a clean clone
+of commit 3853a26, which took 36.7 minutes and 275 CPU minutes on 8 cores (16,380 s user and 115 s
+system), beside the same figure from the ``.ci/run`` of commit 640f404, before the model, the
+self-test controller and the flow were added, which took 33.3 minutes and 248 CPU minutes. Both
+gave the same transistor figures. Wall time stands for CPU time only while every core runs one
+thread. The flow ran on every core for about 1.5 minutes of the later run, so some of its
+pattern and retention runs shared a core then, which accounts for only part of their 10% and 7%
+rise. The rest is run-to-run spread, which was 5% between earlier runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Testbench
      - Runs
-     - CPU a run, CI
-     - CPU in all, CI
-     - CPU a run, earlier
+     - CPU a run
+     - CPU in all
+     - CPU a run, commit 640f404
    * - pattern
      - 5
+     - 20.0 min
+     - 100.0 min
      - 18.2 min
-     - 90.8 min
-     - 19.2 min
    * - retention
      - 10
+     - 8.3 min
+     - 83.3 min
      - 7.8 min
-     - 77.7 min
-     - 8.0 min
    * - access
      - 10
+     - 4.5 min
+     - 45.2 min
      - 4.6 min
-     - 45.6 min
-     - 4.7 min
    * - sleep_entry
      - 5
-     - 1.8 min
-     - 9.1 min
      - 2.0 min
+     - 9.8 min
+     - 1.8 min
    * - power
      - 1
+     - 4.9 min
+     - 4.9 min
      - 4.6 min
-     - 4.6 min
-     - 5.2 min
+   * - model
+     - 5
+     - 4.7 min at tt, 25 s elsewhere
+     - 6.4 min
+     - not run
    * - sa_offset
      - 155
      - 2.9 s
-     - 7.4 min
+     - 7.6 min
      - 2.9 s
    * - clamp
      - 60
+     - 6.5 s
+     - 6.5 min
      - 6.4 s
-     - 6.4 min
-     - 7.6 s
    * - clamp_startup
      - 5
+     - 21 s
+     - 1.7 min
      - 22 s
-     - 1.8 min
-     - 23 s
    * - hold_snm, latch_noise, write_margin
      - 300, 10, 30
      - 0.4 to 1 s
-     - 3.0 min
+     - 3.3 min
      - 0.4 to 1 s
+   * - bist
+     - 1
+     - 11 s
+     - 0.2 min
+     - not run
+   * - bist_flow
+     - 1
+     - 84 s of wall time on every core
+     - 
+     - not run
 
-The planted sense amplifier fault reran its 30 samples in 15 s on 8 cores. The aim of 200 CPU
-minutes is missed by about 48 minutes, which the pattern and retention runs set, and a machine
-with 2 cores would need about 125 minutes.
+The planted faults took 80 s on 8 cores: the sense amplifier fault's 30 samples, the model fault's
+five corners of block runs and the self-test fault's bench. The aim of 200 CPU minutes is missed
+by about 75 minutes, which the pattern and retention runs set, and a machine with 2 cores would
+need about 140 minutes.
 
 Cuts tried after the whole run
 ------------------------------

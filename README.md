@@ -79,7 +79,7 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Self-test bench around the model: failed checks | 0 | 0 | | Verilator |
 | Self-test reset test: outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | Routed controller, worst setup slack, slow and fast, 5% derate | at least 0 ns | 11.33 ns | slow | OpenROAD |
-| Routed controller, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.119 ns | fast | OpenROAD |
+| Routed controller, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.128 ns | fast | OpenROAD |
 | Routed controller, routing and antenna violations | 0 | 0 | | OpenROAD |
 
 The write-margin rows, the sleep-entry row, the typical-corner offset row, the REF row, the clamp
@@ -149,7 +149,7 @@ holds reset with Q unknown and counts the outputs that are X or Z.
 
 `flow/bist_flow.sh` takes the controller through the kit's stock OpenROAD flow on sg13g2_stdcell
 at 50 MHz, with the slow and fast corners and a 5% derate, and times each corner alone on the
-routed design. The routed block has 394 cells in 4445 um2 (150 um by 150 um die).
+routed design. The routed block has 414 cells in 4567 um2 (150 um by 150 um die).
 
 ![Routed self-test controller](doc/bist_layout.png)
 
@@ -265,22 +265,27 @@ thread each):
 
 | Bench | Runs in CI | CPU a run | CPU in all | Minutes allowed |
 |---|---|---|---|---|
-| pattern (67 cycles) | 5 | 18.2 min | 90.8 min | 45 |
-| retention (2 ms settling, 21 cycles) | 10 | 7.8 min | 77.7 min | 30 |
-| access (11 cycles) | 10 | 4.6 min | 45.6 min | 20 |
-| sleep_entry (8 cycles) | 5 | 1.8 min | 9.1 min | 20 |
-| power (22 cycles) | 1 | 4.6 min | 4.6 min | 20 |
-| sa_offset (a command), and its planted fault | 155 and 30 | 2.9 s | 7.4 min | 5 |
-| clamp, clamp_startup | 60, 5 | 6.4 s, 22 s | 8.2 min | 5, 10 |
-| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.4 to 1 s | 3.0 min | 5 |
+| pattern (67 cycles) | 5 | 20.0 min | 100.0 min | 45 |
+| retention (2 ms settling, 21 cycles) | 10 | 8.3 min | 83.3 min | 30 |
+| access (11 cycles) | 10 | 4.5 min | 45.2 min | 20 |
+| sleep_entry (8 cycles) | 5 | 2.0 min | 9.8 min | 20 |
+| power (22 cycles) | 1 | 4.9 min | 4.9 min | 20 |
+| model (a command; the transistor access at tt) | 5 | 4.7 min at tt, 25 s elsewhere | 6.4 min | 15 |
+| sa_offset (a command), and its planted fault | 155 and 30 | 2.9 s | 7.6 min | 5 |
+| clamp, clamp_startup | 60, 5 | 6.5 s, 21 s | 8.2 min | 5, 10 |
+| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.4 to 1 s | 3.3 min | 5 |
+| bist (Verilator and Icarus) | 1 | 11 s | 0.2 min | 30 |
+| bist_flow (OpenROAD, on every core) | 1 | 84 s of wall time | | 8 |
 
-That `.ci/run` took 33.3 minutes and 248 CPU minutes (14,814 s user and 91 s system, from
-`/usr/bin/time`; it printed 246m54s and 1m31s itself), of which the sign-off of the macro's rows
-took 32.7 minutes and that of the drawn tile and array under one. An earlier `.ci/run` on a clean
-clone, with the same figures, took 247 CPU minutes. This is above the aim of 200 CPU minutes for
-CI, so a machine with only 2 cores would need about 125 minutes, past the 120 after which CI is
-refused. The pattern and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements behind
-each choice of options and the cuts that were tried and failed.
+That `.ci/run` (commit 3853a26) took 36.7 minutes and 275 CPU minutes (16,380 s user and 115 s
+system, from `/usr/bin/time`; it printed 273m0s and 1m55s itself), and both configurations ended
+`SIGNOFF PASS`. The planted faults took 80 s on 8 cores. The run before the model, the self-test
+controller and the flow were added, on commit 640f404, took 33.3 minutes and 248 CPU minutes with
+the same transistor figures; in this one each pattern run took 10% longer and each retention run
+7% longer, with the same figures. This is above the aim of 200 CPU minutes for CI, so a machine
+with only 2 cores would need about 140 minutes, past the 120 after which CI is refused. The
+pattern and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements
+behind each choice of options and the cuts that were tried and failed.
 
 ## Ports
 
