@@ -356,3 +356,99 @@ later rerun of those benches alone, whose rows replace the whole run's.
      - 1.7675 ns
      - met on the schematic
      - ff_slow_passives
+   * - read path, model
+     - slow and hot (ss, 1.08 V, 85 C, passives wcs)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - ss_hot.model
+   * - read path, model
+     - slow and hot (ss, 1.08 V, 85 C, passives wcs)
+     - model_access
+     - 3.205 ns
+     - met on the schematic
+     - ss_hot.model
+   * - read path, model
+     - fast and cold (ff, 1.32 V, -40 C, passives bcs)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - ff_cold.model
+   * - read path, model
+     - fast and cold (ff, 1.32 V, -40 C, passives bcs)
+     - model_access
+     - 1.384 ns
+     - met on the schematic
+     - ff_cold.model
+   * - read path, model
+     - fast and hot at 1.08 V (ff, 1.08 V, 85 C, passives bcs)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - ff_hot_low.model
+   * - read path, model
+     - fast and hot at 1.08 V (ff, 1.08 V, 85 C, passives bcs)
+     - model_access
+     - 2.227 ns
+     - met on the schematic
+     - ff_hot_low.model
+   * - read path, model
+     - slow at 1.32 V and -40 C (ss, 1.32 V, -40 C, passives wcs)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - ss_cold_high.model
+   * - read path, model
+     - slow at 1.32 V and -40 C (ss, 1.32 V, -40 C, passives wcs)
+     - model_access
+     - 1.848 ns
+     - met on the schematic
+     - ss_cold_high.model
+   * - read path, model
+     - sf at 85 C (sf, 1.08 V, 85 C, passives typ)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - sf_hot.model
+   * - read path, model
+     - sf at 85 C (sf, 1.08 V, 85 C, passives typ)
+     - model_access
+     - 2.675 ns
+     - met on the schematic
+     - sf_hot.model
+   * - read path, model
+     - fs at -40 C (fs, 1.08 V, -40 C, passives typ)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - fs_cold.model
+   * - read path, model
+     - fs at -40 C (fs, 1.08 V, -40 C, passives typ)
+     - model_access
+     - 2.271 ns
+     - met on the schematic
+     - fs_cold.model
+   * - read path, model
+     - slow MOS, fast resistors and capacitors (ss, 1.08 V, -40 C, passives bcs)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - ss_fast_passives.model
+   * - read path, model
+     - slow MOS, fast resistors and capacitors (ss, 1.08 V, -40 C, passives bcs)
+     - model_access
+     - 2.808 ns
+     - met on the schematic
+     - ss_fast_passives.model
+   * - read path, model
+     - fast MOS, slow resistors and capacitors (ff, 1.32 V, 85 C, passives wcs)
+     - model_read_margin
+     - 45 mV
+     - met on the schematic
+     - ff_slow_passives.model
+   * - read path, model
+     - fast MOS, slow resistors and capacitors (ff, 1.32 V, 85 C, passives wcs)
+     - model_access
+     - 1.721 ns
+     - met on the schematic
+     - ff_slow_passives.model

@@ -33,3 +33,15 @@ registered SLEEP must block. Every word is written first, and the testbench keep
 the memory and checks each read just before the edge that follows it. The run on this version
 checked 43,712 reads and found 0 errors, in 4 s. A copy of the model whose writes drop bit 3, run
 for 2,000 cycles, gave 394 errors, so the check does see a wrong bit.
+
+Model at the crossings
+----------------------
+
+After the model bench was added, ``python3 -m sonde.crossings --bench model -j 1 --parallel 4`` ran
+it alone at the eight crossings in 1 minute and 4 CPU minutes. Its read margin is 45 mV and its
+access time at most 3.205 ns (ss, 1.08 V, 85 C) at every crossing, so both of its rows hold there.
+The crossings run the model from block decks alone, without the transistor access run, so the
+whole macro's access times of the earlier crossing run, at the same supplies and temperatures, are
+the reference. The model is faster than the transistors by 2.6% to 3.6% at every crossing, for
+example 3.205 against 3.321 ns at ss, 1.08 V, 85 C and 1.384 against 1.424 ns at ff, 1.32 V,
+-40 C. At tt it is 2.63% fast.

@@ -47,6 +47,7 @@ BLOCKS = [
     ("power switch", "clamp", ["clamp_mismatch"]),
     ("power switch", "clamp_startup", ["clamp_startup"]),
     ("whole macro", "access", ["read_access"]),
+    ("read path, model", "model", ["model_read_margin", "model_access"]),
 ]
 
 # Conditions that a crossing sets, so a row's own values of them are dropped
