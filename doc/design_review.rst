@@ -149,10 +149,12 @@ Findings on the landed macro and the drawn array
      - high
      - LVS of the array matches in full, so the extracted nets keep the schematic's names. The
        sign-off command's deck runner gives no figure for a run whose log has that warning. A
-       one-off run of a deck with an ``.ic`` on a missing node gave no figure. The project writes
-       no test of its own for this, because the check is the sign-off command's.
+       one-off run of a deck with an ``.ic`` on a missing node gave no figure. The project's own
+       commands (model, sa_offset, latch_noise) run ngspice themselves, so their runner refuses a
+       log with that warning too. The model bench's transistor access run sets every cell of the
+       extracted array with ``.ic``.
      - every whole-macro run (pattern, access, retention, sleep_entry, power) on the extracted
-       array
+       array; tests/test_model.py runs ngspice on a deck with an ``.ic`` on a missing node
    * - R9
      - REF against RBL after extraction. About 10 mV of offset follows each fF of difference, and
        a kit wire load on REF follows the capacitance corner where the extracted RBL does not.

@@ -66,6 +66,11 @@ def run_ngspice(folder, name, text):
     for line in result.stdout.splitlines():
         if re.search(r"\berror\b", line, re.IGNORECASE):
             raise SimulationError(f"{deck.name}: {line.strip()}")
+
+        # ngspice only warns when an initial condition names a node that is not there, and the
+        # latch it was meant to set then starts wherever the operating point leaves it
+        if re.search(r"IC on non-existent node", line, re.IGNORECASE):
+            raise SimulationError(f"{deck.name}: {line.strip()}")
     return result.stdout
 
 

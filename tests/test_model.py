@@ -122,3 +122,23 @@ def test_wire_loads_refuse_a_schematic_array():
 def test_generated_decks_match_their_generator():
     assert model.TIMING_DECK.read_text() == model.timing_deck()
     assert model.COLUMN_DECK.read_text() == model.column_deck()
+
+
+RC_DECK = """* rc test deck
+V1 a 0 1
+R1 a b 1k
+C1 b 0 1p
+{ic}
+.tran 1n 10n
+.control
+run
+print v(b)[length(v(b)) - 1]
+.endc
+.end
+"""
+
+
+def test_ngspice_run_refuses_an_initial_condition_on_a_missing_node(tmp_path):
+    model.run_ngspice(tmp_path, "rc_good", RC_DECK.format(ic=".ic v(b)=0"))
+    with pytest.raises(SimulationError, match="non-existent"):
+        model.run_ngspice(tmp_path, "rc_missing", RC_DECK.format(ic=".ic v(nosuch)=0 v(b)=0"))
