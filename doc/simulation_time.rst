@@ -176,7 +176,8 @@ rise. The rest is run-to-run spread, which was 5% between earlier runs.
 The planted faults took 80 s on 8 cores: the sense amplifier fault's 30 samples, the model fault's
 five corners of block runs and the self-test fault's bench. The aim of 200 CPU minutes is missed
 by about 75 minutes, which the pattern and retention runs set, and a machine with 2 cores would
-need about 140 minutes.
+need about 140 minutes. A later ``.ci/run`` on a clean clone of commit f5796f8 gave the same
+values in 37.2 minutes and 277 CPU minutes (16,484 s user and 134 s system).
 
 Cuts tried after the whole run
 ------------------------------

@@ -285,7 +285,9 @@ the same transistor figures; in this one each pattern run took 10% longer and ea
 7% longer, with the same figures. This is above the aim of 200 CPU minutes for CI, so a machine
 with only 2 cores would need about 140 minutes, past the 120 after which CI is refused. The
 pattern and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements
-behind each choice of options and the cuts that were tried and failed.
+behind each choice of options and the cuts that were tried and failed. A later `.ci/run` on a
+clean clone of commit f5796f8, whose runner also refuses an `.ic` on a missing node, gave the same
+values in 37.2 minutes and 277 CPU minutes (16,484 s user and 134 s system).
 
 ## Ports
 
