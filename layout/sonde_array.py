@@ -11,6 +11,9 @@ ROWS = 16
 COLUMNS = 16
 TAP_EVERY = 8
 
+# Replica read ports on RRWL, from row 0 up; the ones above are held off
+REPLICA_ON_PORTS = 4
+
 # IHP SG13G2 GDS layers
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -43,6 +46,12 @@ QB_POINT = (1.705, 2.245)
 # Read-port via up to the RBL track
 RBL_VIA = (1.85, 0.76)
 
+# Start of the replica column's own wordlines, one Metal1 space from the tap's
+WORDLINE_GAP = 0.195
+
+# Break in the replica column's REF track between RRWL and VSS, either side of a row edge
+TRACK_BREAK = 0.15
+
 
 def rectangle(cell, layer, x0, y0, x1, y1):
     index = cell.layout().layer(*layer)
@@ -66,15 +75,82 @@ def label(cell, layer, text, x, y):
     cell.shapes(index).insert(db.DText(text, x, y))
 
 
-def draw_bitcell(layout):
-    cell = layout.create_cell("sonde_bitcell")
-
+def draw_read_port(cell):
     # Draw the read port: VSS | RDQB (gate QB) | rx | RDWL (gate RWL) | RBL
     # Its VSS end runs down to a contact on the row edge, shared with the mirrored row.
     rectangle(cell, ACTIV, 0.75, 0.61, 1.87, 0.91)
     rectangle(cell, ACTIV, 0.72, -0.15, 1.02, 0.61)
     contact(cell, 0.87, 0.0)
     contact(cell, 1.72, 0.76)
+
+    # Run gate QB up to its contact
+    rectangle(cell, GATPOLY, 1.09, 0.43, 1.22, 2.285)
+    rectangle(cell, GATPOLY, 1.09, 2.095, 1.39, 2.395)
+    contact(cell, 1.24, 2.245)
+
+    # Contact the read gate to RWL
+    rectangle(cell, GATPOLY, 1.4, 0.54, 1.53, 1.09)
+    rectangle(cell, GATPOLY, 1.4, 0.24, 1.7, 0.54)
+    contact(cell, 1.55, RWL_Y)
+
+    # Tie the drain to RBL
+    rectangle(cell, METAL1, 1.59, 0.655, 2.03, 0.865)
+    via1(cell, *RBL_VIA)
+
+
+def draw_access_gate(cell, x):
+    rectangle(cell, GATPOLY, x - 0.065, 1.28, x + 0.065, 1.79)
+    rectangle(cell, GATPOLY, x - 0.15, 0.98, x + 0.15, 1.28)
+    contact(cell, x, WWL_Y)
+
+
+def draw_gate_q(cell):
+    rectangle(cell, GATPOLY, 1.66, 1.28, 1.79, 2.285)
+    rectangle(cell, GATPOLY, 1.575, 1.755, 1.875, 2.055)
+    rectangle(cell, GATPOLY, 1.66, 2.285, 2.16, 2.795)
+    contact(cell, 1.725, 1.905)
+
+
+def draw_rails(cell):
+    rectangle(cell, METAL1, 0.0, -0.13, WIDTH, 0.13)
+    rectangle(cell, METAL1, 0.0, HEIGHT - 0.13, WIDTH, HEIGHT + 0.13)
+
+
+def draw_vss_pad(cell):
+    rectangle(cell, METAL1, 1.255, 1.39, 1.625, 1.645)
+    via1(cell, 1.44, 1.535)
+
+
+def draw_wblb_pad(cell):
+    rectangle(cell, METAL1, 2.5, 1.39, 2.775, 1.72)
+    via1(cell, TRACKS["wblb"], 1.535)
+
+
+def draw_ref_pad(cell):
+    rectangle(cell, METAL1, 0.85, 0.655, 1.29, 0.865)
+    via1(cell, TRACKS["ref"], 0.76)
+
+
+def draw_qb_wire(cell):
+    rectangle(cell, METAL1, 1.88, 1.455, 2.32, 1.615)
+    rectangle(cell, METAL1, 2.16, 1.455, 2.32, 2.545)
+    rectangle(cell, METAL1, 2.16, 2.385, 2.51, 2.545)
+    rectangle(cell, METAL1, 1.11, 2.165, 2.32, 2.325)
+
+
+def draw_track(cell, x):
+    rectangle(cell, METAL2, x - 0.1, -0.15, x + 0.1, HEIGHT + 0.15)
+
+
+def draw_shields(cell):
+    for x in SHIELDS:
+        draw_track(cell, x)
+        via1(cell, x, 0.0)
+
+
+def draw_bitcell(layout):
+    cell = layout.create_cell("sonde_bitcell")
+    draw_read_port(cell)
 
     # Draw the NMOS strip: WBL | ACQ | Q | PDQ | VSS | PDQB | QB | ACQB | WBLB
     # Each contact sits on a 0.3 um widening kept 0.07 um from the gates (Gat.d).
@@ -94,41 +170,25 @@ def draw_bitcell(layout):
 
     # Contact the access gates to WWL
     for x in (0.585, 2.295):
-        rectangle(cell, GATPOLY, x - 0.065, 1.28, x + 0.065, 1.79)
-        rectangle(cell, GATPOLY, x - 0.15, 0.98, x + 0.15, 1.28)
-        contact(cell, x, WWL_Y)
+        draw_access_gate(cell, x)
 
-    # Draw gate QB
-    rectangle(cell, GATPOLY, 1.09, 0.43, 1.22, 2.285)
-    rectangle(cell, GATPOLY, 1.09, 2.095, 1.39, 2.395)
+    # Extend gate QB over the PMOS strip
     rectangle(cell, GATPOLY, 0.72, 2.285, 1.22, 2.795)
-    contact(cell, 1.24, 2.245)
 
     # Draw gate Q
-    rectangle(cell, GATPOLY, 1.66, 1.28, 1.79, 2.285)
-    rectangle(cell, GATPOLY, 1.575, 1.755, 1.875, 2.055)
-    rectangle(cell, GATPOLY, 1.66, 2.285, 2.16, 2.795)
-    contact(cell, 1.725, 1.905)
-
-    # Contact the read gate to RWL
-    rectangle(cell, GATPOLY, 1.4, 0.54, 1.53, 1.09)
-    rectangle(cell, GATPOLY, 1.4, 0.24, 1.7, 0.54)
-    contact(cell, 1.55, RWL_Y)
+    draw_gate_q(cell)
 
     # Run rails and wordlines across
-    rectangle(cell, METAL1, 0.0, -0.13, WIDTH, 0.13)
+    draw_rails(cell)
     rectangle(cell, METAL1, 0.0, RWL_Y - 0.08, WIDTH, RWL_Y + 0.08)
     rectangle(cell, METAL1, 0.0, WWL_Y - 0.08, WIDTH, WWL_Y + 0.08)
-    rectangle(cell, METAL1, 0.0, HEIGHT - 0.13, WIDTH, HEIGHT + 0.13)
 
     # Drop bitline and VSS vias
     rectangle(cell, METAL1, 0.105, 1.39, 0.38, 1.68)
     rectangle(cell, METAL1, 0.38, 1.39, 0.455, 1.615)
-    rectangle(cell, METAL1, 2.5, 1.39, 2.775, 1.72)
-    rectangle(cell, METAL1, 1.255, 1.39, 1.625, 1.645)
     via1(cell, TRACKS["wbl"], 1.535)
-    via1(cell, TRACKS["wblb"], 1.535)
-    via1(cell, 1.44, 1.535)
+    draw_wblb_pad(cell)
+    draw_vss_pad(cell)
 
     # Wire node Q
     rectangle(cell, METAL1, 0.79, 1.405, 0.95, 1.985)
@@ -137,27 +197,60 @@ def draw_bitcell(layout):
     rectangle(cell, METAL1, 0.37, 2.385, 0.66, 2.545)
 
     # Wire node QB
-    rectangle(cell, METAL1, 1.88, 1.455, 2.32, 1.615)
-    rectangle(cell, METAL1, 2.16, 1.455, 2.32, 2.545)
-    rectangle(cell, METAL1, 2.16, 2.385, 2.51, 2.545)
-    rectangle(cell, METAL1, 1.11, 2.165, 2.32, 2.325)
+    draw_qb_wire(cell)
 
-    # Tie the read port to RBL
-    # REF gets the same pad and via, unconnected below, so that both lines extract alike.
-    rectangle(cell, METAL1, 1.59, 0.655, 2.03, 0.865)
-    via1(cell, *RBL_VIA)
-    rectangle(cell, METAL1, 0.85, 0.655, 1.29, 0.865)
-    via1(cell, TRACKS["ref"], 0.76)
+    # Give REF the read port's pad and via, unconnected below, so that both lines extract alike
+    draw_ref_pad(cell)
 
     # Run bitlines, REF and VSS shields down
-    for x in (*TRACKS.values(), *SHIELDS):
-        rectangle(cell, METAL2, x - 0.1, -0.15, x + 0.1, HEIGHT + 0.15)
-    for x in SHIELDS:
-        via1(cell, x, 0.0)
+    for x in TRACKS.values():
+        draw_track(cell, x)
+    draw_shields(cell)
 
     # Cover the PMOS pair
     rectangle(cell, NWELL, 0.0, 2.0, WIDTH, 2 * HEIGHT - 2.0)
     rectangle(cell, PSD, 0.17, 2.0, 2.71, 2 * HEIGHT - 2.0)
+    return cell
+
+
+def draw_replica_cell(layout, on):
+    """The bitcell's read port alone, with every wire that a real cell has under and beside RBL."""
+    cell = layout.create_cell("sonde_replica_on" if on else "sonde_replica_off")
+    draw_read_port(cell)
+    draw_access_gate(cell, 2.295)
+    draw_gate_q(cell)
+    draw_rails(cell)
+    draw_vss_pad(cell)
+    draw_wblb_pad(cell)
+    draw_ref_pad(cell)
+    draw_qb_wire(cell)
+
+    # Start local wordlines clear of the tap, so the row's own RWL and WWL end there
+    rectangle(cell, METAL1, WORDLINE_GAP, RWL_Y - 0.08, WIDTH, RWL_Y + 0.08)
+    rectangle(cell, METAL1, WORDLINE_GAP, WWL_Y - 0.08, WIDTH, WWL_Y + 0.08)
+
+    # Join the read gate to the line on the REF track
+    rectangle(cell, METAL1, 0.85, RWL_Y + 0.08, 1.01, 0.655)
+
+    # Hold an off port's read gate at VSS
+    if not on:
+        rectangle(cell, METAL1, 0.85, 0.13, 1.01, RWL_Y - 0.08)
+
+    # Tie WWL, node Q and gate Q to the VSS pad
+    rectangle(cell, METAL1, 0.5, 1.825, 1.855, 1.985)
+    rectangle(cell, METAL1, 1.3, WWL_Y + 0.08, 1.46, 1.39)
+    rectangle(cell, METAL1, 1.3, 1.645, 1.46, 1.825)
+
+    # Hold gate QB at vdd on the WBLB track
+    rectangle(cell, METAL1, 2.5, 2.385, 2.815, 2.545)
+    rectangle(cell, METAL1, 2.525, 2.36, 2.815, 2.57)
+    via1(cell, TRACKS["wblb"], 2.465)
+
+    # Run RRBL, vdd and the VSS shields down
+    # The REF track is drawn by the array, since it changes from RRWL to VSS above the last on-port.
+    draw_track(cell, TRACKS["rbl"])
+    draw_track(cell, TRACKS["wblb"])
+    draw_shields(cell)
     return cell
 
 
@@ -195,7 +288,7 @@ def place(top, child, x, y, mirror_x, mirror_y):
 
 
 def column_origins():
-    """Left edge of every cell column and of every tap column."""
+    """Left edge of every cell column, of every tap column and of the replica column."""
     cells, taps, x = [], [], 0.0
     for column in range(COLUMNS):
         if column % TAP_EVERY == 0:
@@ -204,7 +297,9 @@ def column_origins():
         cells.append(x)
         x += WIDTH
     taps.append(x)
-    return cells, taps
+    replica = x + TAP_WIDTH
+    taps.append(replica + WIDTH)
+    return cells, taps, replica
 
 
 def track_x(column_left, column, name):
@@ -218,9 +313,12 @@ def row_y(row, offset):
 
 def draw_array(layout, bitcell, tap):
     top = layout.create_cell("sonde_array")
-    cells, taps = column_origins()
+    replica_on = draw_replica_cell(layout, True)
+    replica_off = draw_replica_cell(layout, False)
+    cells, taps, replica = column_origins()
 
     # Place cells and taps, mirrored column to column and row to row
+    # The replica column takes the place of column 16, so it is not mirrored.
     for row in range(ROWS):
         mirror_y = row % 2 == 1
         y = (row + 1) * HEIGHT if mirror_y else row * HEIGHT
@@ -229,6 +327,13 @@ def draw_array(layout, bitcell, tap):
             place(top, bitcell, left + WIDTH if mirror_x else left, y, mirror_x, mirror_y)
         for left in taps:
             place(top, tap, left, y, False, mirror_y)
+        place(top, replica_on if row < REPLICA_ON_PORTS else replica_off, replica, y, False, mirror_y)
+
+    # Run RRWL up to the last on-port and VSS on above it
+    ref = replica + TRACKS["ref"]
+    split = REPLICA_ON_PORTS * HEIGHT
+    rectangle(top, METAL2, ref - 0.1, -0.15, ref + 0.1, split - TRACK_BREAK)
+    rectangle(top, METAL2, ref - 0.1, split + TRACK_BREAK, ref + 0.1, ROWS * HEIGHT + 0.15)
 
     # Label the ports
     edge = ROWS * HEIGHT - 0.05
@@ -238,6 +343,9 @@ def draw_array(layout, bitcell, tap):
     for row in range(ROWS):
         label(top, METAL1_LABEL, f"rwl{row}", TAP_WIDTH / 2, row_y(row, RWL_Y))
         label(top, METAL1_LABEL, f"wwl{row}", TAP_WIDTH / 2, row_y(row, WWL_Y))
+    label(top, METAL2_LABEL, "rrbl", replica + TRACKS["rbl"], edge)
+    label(top, METAL2_LABEL, "rrwl", ref, 0.05)
+    label(top, METAL2_LABEL, "vdd", replica + TRACKS["wblb"], edge)
     label(top, METAL1_LABEL, "vss", TAP_WIDTH / 2, 0.0)
     label(top, METAL1_LABEL, "vdda", TAP_WIDTH / 2, HEIGHT)
     return top
