@@ -1,5 +1,6 @@
 """Committed stimulus files match their generators."""
 
+import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -34,3 +35,18 @@ def test_array_netlist_matches_script():
     import sonde_array
 
     assert sonde_array.netlist() == (ROOT / "cells/sonde_array.sp").read_text()
+
+
+def load(path, name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_replica_on_ports_agree():
+    print("replica on-ports of cells/sonde_array.py against layout/sonde_array.py")
+    schematic = load("cells/sonde_array.py", "schematic_array")
+    drawn = load("layout/sonde_array.py", "drawn_array")
+    assert schematic.REPLICA_ON_PORTS == drawn.REPLICA_ON_PORTS
+    assert (schematic.ROWS, schematic.COLUMNS) == (drawn.ROWS, drawn.COLUMNS)
