@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 import numpy
 
-from sonde_array import HEIGHT, TAP_WIDTH, WIDTH
+from sonde_array import HEIGHT, REPLICA_ON_PORTS, TAP_WIDTH, WIDTH, column_origins
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "sonde_array.gds"
@@ -48,9 +48,10 @@ def main():
     layout.read(str(GDS))
     whole = layout.cell("sonde_array").dbbox().enlarged(1.0, 1.0)
 
-    # Close-up of the middle tap column with two cells and two rows on each side
-    middle = TAP_WIDTH + 8 * WIDTH
-    detail = db.DBox(middle - 2 * WIDTH - 0.3, -0.4, middle + TAP_WIDTH + 2 * WIDTH + 0.3, 4 * HEIGHT + 0.4)
+    # Close-up of the replica column and its taps, two rows on each side of the last on-port
+    cells, _taps, replica = column_origins()
+    split = REPLICA_ON_PORTS * HEIGHT
+    detail = db.DBox(cells[-2] - 0.3, split - 2 * HEIGHT - 0.4, replica + WIDTH + TAP_WIDTH + 0.3, split + 2 * HEIGHT + 0.4)
 
     picture = numpy.hstack([panel(whole, False), panel(detail, True)])
     height, width = picture.shape
