@@ -17,6 +17,7 @@ XDCLK clk clk_source vddb 0 sg13g2_buf_2
 XDEN en en_source vddb 0 sg13g2_buf_1
 XDWE we we_source vddb 0 sg13g2_buf_1
 XDSLEEP sleep sleep_source vddb 0 sg13g2_buf_1
+XDTSEL tsel tsel_source vddb 0 sg13g2_buf_1
 XDA0 a0 a0_source vddb 0 sg13g2_buf_1
 XDA1 a1 a1_source vddb 0 sg13g2_buf_1
 XDA2 a2 a2_source vddb 0 sg13g2_buf_1
@@ -39,7 +40,7 @@ XDD14 d14 d14_source vddb 0 sg13g2_buf_1
 XDD15 d15 d15_source vddb 0 sg13g2_buf_1
 
 * macro
-XRAM clk en we sleep a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd 0 sonde_ram
+XRAM clk en we sleep tsel a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd 0 sonde_ram
 
 * output loads
 XLQ0 qload0 q0 vddb 0 sg13g2_buf_1

@@ -13,7 +13,7 @@ ROWS = 16
 COLUMNS = 16
 
 # Replica read ports on RRWL, from row 0 up; the ones above are held off
-REPLICA_ON_PORTS = 4
+REPLICA_ON_PORTS = 6
 
 
 def ports():

@@ -1,8 +1,17 @@
 * sonde-ram control
 
-.subckt sonde_control clk en we sleep a0 a1 a2 a3
+.subckt sonde_control_sae det late rwlen tsel_q tsel_qn sae vdd vss
+XREPEN replica_en rwlen tsel_qn vdd vss sg13g2_and2_1
+XCHAINEN chain_en rwlen tsel_q vdd vss sg13g2_and2_1
+XREPNAND replica_b det replica_en vdd vss sg13g2_nand2_2
+XCHAINNAND chain_b late chain_en vdd vss sg13g2_nand2_1
+XSOURCE source replica_b chain_b vdd vss sg13g2_nand2_2
+XSAEBUF sae source vdd vss sg13g2_buf_8
+.ends sonde_control_sae
+
+.subckt sonde_control clk en we sleep tsel a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ early late clk_chain
++ early late det clk_chain
 + ra0 ra0_b ra1 ra1_b ra2 ra2_b ra3 ra3_b
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + dq_b0 dq_b1 dq_b2 dq_b3 dq_b4 dq_b5 dq_b6 dq_b7 dq_b8 dq_b9 dq_b10 dq_b11 dq_b12 dq_b13 dq_b14 dq_b15
@@ -23,6 +32,9 @@ XFA3 ra3 ra3_b clk_int a3 vdd vdd vss sg13g2_dfrbp_1
 * SLEEP is registered like EN, so a write in the cycle before sleep entry completes
 XFSLEEP sleep_q sleep_qn clk_int sleep vdd vdd vss sg13g2_dfrbp_1
 XSLEEPBUF sleep_r sleep_q vdd vss sg13g2_buf_4
+
+* SAE source: the replica detector, or the delay chain's last tap with TSEL high
+XFTSEL tsel_q tsel_qn clk_int tsel vdd vdd vss sg13g2_dfrbp_1
 
 * write data registers
 XFD0 dq0 dq_b0 clk_int d0 vdd vdd vss sg13g2_dfrbp_1
@@ -54,8 +66,7 @@ XWWLEN wwlen_n clk_int early wren vdd vss sg13g2_and3_1
 XWWLENBUF wwlen wwlen_n vdd vss sg13g2_buf_4
 
 * sense enable in read cycles only
-XSAE sae_n late rwlen vdd vss sg13g2_and2_1
-XSAEBUF sae sae_n vdd vss sg13g2_buf_8
+XSENSE det late rwlen tsel_q tsel_qn sae vdd vss sonde_control_sae
 
 * precharge while CLK is low and the macro is awake
 XPCH pch_n clk_int sleep_q vdd vss sg13g2_or2_1

@@ -2,12 +2,12 @@
 
 .include sonde_array.sp
 
-.subckt sonde_ram clk en we sleep a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd vss
+.subckt sonde_ram clk en we sleep tsel a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd vss
 
 * control and timing
-XCONTROL clk en we sleep a0 a1 a2 a3
+XCONTROL clk en we sleep tsel a0 a1 a2 a3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ early late clk_chain
++ early late det clk_chain
 + ra0 ra0_b ra1 ra1_b ra2 ra2_b ra3 ra3_b
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 dq8 dq9 dq10 dq11 dq12 dq13 dq14 dq15
 + dq_b0 dq_b1 dq_b2 dq_b3 dq_b4 dq_b5 dq_b6 dq_b7 dq_b8 dq_b9 dq_b10 dq_b11 dq_b12 dq_b13 dq_b14 dq_b15
@@ -34,8 +34,11 @@ XWL13 sel13 rwlen wwlen rwl13 wwl13 vdd vss sonde_wl_driver
 XWL14 sel14 rwlen wwlen rwl14 wwl14 vdd vss sonde_wl_driver
 XWL15 sel15 rwlen wwlen rwl15 wwl15 vdd vss sonde_wl_driver
 
+* replica wordline, raised in every read by a selected copy of the wordline driver
+XWLREPLICA vdd rwlen vss rrwl wwl_replica vdd vss sonde_wl_driver
+
 * array
-XARRAY rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 vdda vss sonde_array
+XARRAY rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 ref0 ref1 ref2 ref3 ref4 ref5 ref6 ref7 ref8 ref9 ref10 ref11 ref12 ref13 ref14 ref15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14 wblb15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rrbl rrwl vdd vdda vss sonde_array
 
 * read columns
 XPCH0 rbl0 ref0 vref pch_b sleep_r vdd vss sonde_precharge
@@ -71,6 +74,9 @@ XSA14 rbl14 ref14 sae q14 vdd vss sonde_sense_amp
 XPCH15 rbl15 ref15 vref pch_b sleep_r vdd vss sonde_precharge
 XSA15 rbl15 ref15 sae q15 vdd vss sonde_sense_amp
 
+* replica column's precharge, discharge and detector
+XREPLICA rrbl rrwl pch_b sleep_r det vdd vss sonde_replica_slice
+
 * write columns
 XWD0 dq0 dq_b0 wren_b wbl0 wblb0 vdd vss sonde_write_driver
 XWD1 dq1 dq_b1 wren_b wbl1 wblb1 vdd vss sonde_write_driver
@@ -95,23 +101,36 @@ XPOWER vdd vdda sleep_r vss sonde_power_switch
 * VREF decoupling, 26 um square MIM of about 1 pF
 XCVREF vref vss cap_cmim w=26u l=26u
 
-* predecode wires, 16 rows of 1.8 um and a 5 um stub
-XCLOW0 low_b0 vss cparasitic c=3.38f
-XCHIGH0 high_b0 vss cparasitic c=3.38f
-XCLOW1 low_b1 vss cparasitic c=3.38f
-XCHIGH1 high_b1 vss cparasitic c=3.38f
-XCLOW2 low_b2 vss cparasitic c=3.38f
-XCHIGH2 high_b2 vss cparasitic c=3.38f
-XCLOW3 low_b3 vss cparasitic c=3.38f
-XCHIGH3 high_b3 vss cparasitic c=3.38f
+* Wire estimates at 0.1 fF per um of Metal2, on the drawn array pitch: rows of 2.885 um
+* (46.2 um for 16) and columns of 2.88 um with three tap columns (48.1 um for 16), and 51.6 um
+* with the replica column and its tap.
 
-* control wires across 16 columns of 2.6 um and a 10 um stub
-XCSAE sae vss cparasitic c=5.16f
-XCPCH_B pch_b vss cparasitic c=5.16f
-XCWREN_B wren_b vss cparasitic c=5.16f
-XCSLEEP_R sleep_r vss cparasitic c=5.16f
+* predecode wires down 16 rows and a 5 um stub
+XCLOW0 low_b0 vss cparasitic c=5.12f
+XCHIGH0 high_b0 vss cparasitic c=5.12f
+XCLOW1 low_b1 vss cparasitic c=5.12f
+XCHIGH1 high_b1 vss cparasitic c=5.12f
+XCLOW2 low_b2 vss cparasitic c=5.12f
+XCHIGH2 high_b2 vss cparasitic c=5.12f
+XCLOW3 low_b3 vss cparasitic c=5.12f
+XCHIGH3 high_b3 vss cparasitic c=5.12f
 
-* wordline enable wires down 16 rows
-XCRWLEN rwlen vss cparasitic c=3.88f
-XCWWLEN wwlen vss cparasitic c=3.88f
+* control wires across 16 columns and a 10 um stub
+XCSAE sae vss cparasitic c=5.81f
+XCWREN_B wren_b vss cparasitic c=5.81f
+
+* control wires on to the replica slice
+XCPCH_B pch_b vss cparasitic c=6.16f
+XCSLEEP_R sleep_r vss cparasitic c=6.16f
+
+* wordline enable wires down 16 rows and a 10 um stub
+XCRWLEN rwlen vss cparasitic c=5.62f
+XCWWLEN wwlen vss cparasitic c=5.62f
+
+* detector output back under the column slices to the control block, and a 40 um rise past them
+XCDET det vss cparasitic c=9.16f
+
+* replica wordline from its driver beside the control block up past the column slices (40 um)
+* and across to the replica column
+XCRRWL rrwl vss cparasitic c=9.16f
 .ends sonde_ram

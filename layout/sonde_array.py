@@ -12,7 +12,7 @@ COLUMNS = 16
 TAP_EVERY = 8
 
 # Replica read ports on RRWL, from row 0 up; the ones above are held off
-REPLICA_ON_PORTS = 4
+REPLICA_ON_PORTS = 6
 
 # IHP SG13G2 GDS layers
 ACTIV = (1, 0)

@@ -40,7 +40,9 @@ FLOOR_V = 0.6
 # A storage node counts as held within this share of its rail
 RAIL_SHARE = 0.1
 
-ARRAY_PORTS = 6 * WORDS
+# Bitlines, wordlines, and the replica column's bitline, wordline and gate supply, which draw
+# nothing from VDDA
+ARRAY_PORTS = 6 * WORDS + 3
 
 
 def cell_nodes():

@@ -123,12 +123,12 @@ def deck():
         "* input drivers",
         "XDCLK clk clk_source vddb 0 sg13g2_buf_2",
     ]
-    names = ["en", "we", "sleep"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+    names = ["en", "we", "sleep", "tsel"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
     lines += [f"XD{name.upper()} {name} {name}_source vddb 0 sg13g2_buf_1" for name in names]
     lines += [
         "",
         "* macro",
-        "XRAM clk en we sleep a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(BITS)) + " "
+        "XRAM clk en we sleep tsel a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(BITS)) + " "
         + " ".join(f"q{i}" for i in range(BITS)) + " vref vdd 0 sonde_ram",
         "",
         "* output loads",

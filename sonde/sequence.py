@@ -20,7 +20,7 @@ SAMPLE_NS = 19.0
 HIGH = 0.9
 LOW = 0.1
 
-INPUTS = ["clk", "en", "we", "sleep"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
+INPUTS = ["clk", "en", "we", "sleep", "tsel"] + [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(BITS)]
 WORDLINES = [f"rwl{r}" for r in range(WORDS)] + [f"wwl{r}" for r in range(WORDS)]
 OUTPUTS = [f"q{i}" for i in range(BITS)]
 
@@ -31,6 +31,7 @@ class Cycle:
     address: int = 0
     data: int = 0
     sleep: bool = False
+    tsel: bool = False
 
 
 def edge_ns(index, first=FIRST_EDGE_NS):
@@ -42,7 +43,8 @@ def stop_ns(cycles, first=FIRST_EDGE_NS):
 
 
 def input_levels(cycle):
-    levels = {"en": cycle.operation != "idle", "we": cycle.operation == "write", "sleep": cycle.sleep}
+    levels = {"en": cycle.operation != "idle", "we": cycle.operation == "write", "sleep": cycle.sleep,
+              "tsel": cycle.tsel}
     for bit in range(4):
         levels[f"a{bit}"] = bool(cycle.address >> bit & 1)
     for bit in range(BITS):
@@ -191,7 +193,7 @@ def crossing_ns(time, wave, level, start_ns, stop_ns, rising=None):
                      f"{level:.3f} V between {start_ns} and {stop_ns} ns")
 
 
-def initial_state(stored=lambda row, column: 0, asleep=False, outputs=0):
+def initial_state(stored=lambda row, column: 0, asleep=False, outputs=0, chain=False):
     """.ic lines that start every latch of the macro on a known side.
 
     An operating point left to itself puts the unwritten cells, the output latches and the
@@ -217,6 +219,7 @@ def initial_state(stored=lambda row, column: 0, asleep=False, outputs=0):
     for name in registers:
         lines.append(f".ic v(xram.xcontrol.xf{name}.net5)=0")
     lines.append(f".ic v(xram.xcontrol.xfsleep.{'net2' if asleep else 'net5'})=0")
+    lines.append(f".ic v(xram.xcontrol.xftsel.{'net2' if chain else 'net5'})=0")
     return lines
 
 
