@@ -32,6 +32,7 @@ generated:
 	$(PYTHON) cells/sonde_array.py
 	$(PYTHON) -m sonde.pattern stimulus > benches/pattern_stimulus.sp
 	$(PYTHON) -m sonde.access stimulus > benches/access_stimulus.sp
+	$(PYTHON) -m sonde.access modes-stimulus > benches/access_modes_stimulus.sp
 	$(PYTHON) -m sonde.power stimulus > benches/power_stimulus.sp
 	$(PYTHON) -m sonde.sleep_entry stimulus > benches/sleep_entry_stimulus.sp
 	$(PYTHON) -m sonde.sequence initial > benches/initial_state.sp
@@ -41,6 +42,9 @@ generated:
 	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
 	$(PYTHON) -m sonde.model timing-deck > benches/tran_model_timing.sp
 	$(PYTHON) -m sonde.model column-deck > benches/tran_model_column.sp
+	$(PYTHON) -m sonde.replica read-deck > benches/tran_replica.sp
+	$(PYTHON) -m sonde.replica trip-deck > benches/dc_replica_trip.sp
+	$(PYTHON) -m sonde.replica cap-deck > benches/ac_replica_cap.sp
 
 # Drawn cell tile and array, written to build/gds (needs the klayout module)
 layout:
@@ -53,11 +57,11 @@ crossings: layout
 	$(PYTHON) -m sonde.crossings -j 2 --parallel 4
 
 # The main job: the checkerboard pattern on the whole macro at one corner
-pattern:
+pattern: layout
 	signoff sim $(CONFIG) pattern --corner $(CORNER)
 
 # Any one bench while designing, for example make bench BENCH=access CORNER=ss
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Offset sigma over 100 mismatch samples at the worst corner, a record kept outside CI

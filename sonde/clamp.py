@@ -139,8 +139,10 @@ def startup_deck():
     lines += [
         "",
         "* reltol=1e-4 stopped with a time step too small at sf on the extracted array, and the sparse",
-        "* solver at ss, 1.32 V, -40 C as VDDA rose through 0.55 V; KLU runs every corner and crossing",
-        ".option method=gear trtol=1 klu",
+        "* solver at ss, 1.32 V, -40 C as VDDA rose through 0.55 V. KLU ran every corner and crossing",
+        "* until the array gained its replica column, and then stopped at ss, 1.32 V, -40 C at 16 us;",
+        "* the tighter abstol and chgtol run it again.",
+        ".option method=gear trtol=1 klu abstol=1e-14 chgtol=1e-16",
         f".tran 10n {stop:.6e} 0 {STARTUP_STEP_US * 1e-6:.6e} uic",
         "",
         ".control",

@@ -14,10 +14,10 @@ def step(time, at_ns, before, after, edge_ns_long=0.05):
     return np.interp(time, [at_ns * 1e-9, (at_ns + edge_ns_long) * 1e-9], [before, after])
 
 
-def synthetic(delays_ns, rbl_drop_v=0.3, droops_v=None):
-    """Ideal access waves: Q of each read moves delays_ns[k] after its clock edge, and RBL of a
-    read of 1 sags by droops_v[k]."""
-    cycles = access_sequence()
+def synthetic(delays_ns, rbl_drop_v=0.3, droops_v=None, cycles=None, drops_v=None):
+    """Ideal access waves: Q of each read moves delays_ns[k] after its clock edge, RBL of a read
+    of 0 falls by drops_v[k] (or rbl_drop_v), and RBL of a read of 1 sags by droops_v[k]."""
+    cycles = access_sequence() if cycles is None else cycles
     time = np.linspace(0, edge_ns(len(cycles)) * 1e-9, 40001)
     waves = {"clk": np.zeros_like(time), "sae": np.zeros_like(time)}
     for index in range(len(cycles)):
@@ -43,7 +43,7 @@ def synthetic(delays_ns, rbl_drop_v=0.3, droops_v=None):
         for count, index in enumerate(reads):
             dip = (time > (edge_ns(index) + 0.5) * 1e-9) & (time < (edge_ns(index) + CYCLE_NS / 2) * 1e-9)
             if not cycles[index].data >> column & 1:
-                rbl[dip] = VDD - rbl_drop_v
+                rbl[dip] = VDD - (drops_v[count] if drops_v else rbl_drop_v)
             elif droops_v:
                 rbl[dip] = VDD - droops_v[count]
         waves[f"rbl{column}"] = rbl
@@ -99,3 +99,48 @@ def test_droop_needs_a_read_after_a_write():
     reads_only = [cycle if cycle.operation != "write" else access.Cycle("idle") for cycle in cycles]
     with pytest.raises(ValueError):
         access.droops_after_write_mv(time, waves, reads_only, VDD)
+
+
+def test_fall_is_smallest_drop_of_a_zero():
+    print("every RBL that reads 0 falls 300 mV before SAE: the fall is 300 mV")
+    time, waves, cycles = synthetic([1.5] * 5)
+    assert min(access.falls_mv(time, waves, cycles, VDD)) == pytest.approx(300, abs=0.5)
+
+
+def test_fall_needs_a_read_of_zero():
+    print("a sequence that reads no 0 raises")
+    time, waves, cycles = synthetic([1.5] * 5)
+    ones = [cycle if cycle.operation != "read" else access.Cycle("read", cycle.address, access.ONES) for cycle in cycles]
+    with pytest.raises(ValueError):
+        access.falls_mv(time, waves, ones, VDD)
+
+
+def test_modes_sequence_changes_tsel_in_an_idle_cycle():
+    print("TSEL rises only at an edge that registers EN = 0, and both modes read 1 after 0 and 0 after 1")
+    cycles = access.modes_sequence()
+    for before, after in zip(cycles, cycles[1:]):
+        if after.tsel != before.tsel:
+            assert after.operation == "idle"
+    for chain in (False, True):
+        reads = [cycle for cycle in cycles if cycle.operation == "read" and cycle.tsel == chain]
+        assert {cycle.data for cycle in reads} == {access.ONES, access.ZEROS}
+
+
+@pytest.mark.parametrize("delays, replica, chain", [([1.0, 2.0, 1.5, 2.6, 2.2], 2.0, 2.6),
+                                                     ([1.0, 1.5, 2.0, 2.2, 2.6], 2.0, 2.6)])
+def test_access_time_of_each_mode(delays, replica, chain):
+    print(f"Q delays {delays} ns over the modes sequence: replica mode {replica} ns, delay-chain mode {chain} ns")
+    cycles = access.modes_sequence()
+    time, waves, cycles = synthetic(delays, cycles=cycles)
+    assert max(access_times_ns(time, waves, cycles, VDD, chain=False)) == pytest.approx(replica, abs=0.01)
+    assert max(access_times_ns(time, waves, cycles, VDD, chain=True)) == pytest.approx(chain, abs=0.01)
+
+
+@pytest.mark.parametrize("drops, replica, chain", [([0.3, 0.3, 0.25, 0.3, 0.2], 250, 200),
+                                                    ([0.3, 0.3, 0.2, 0.3, 0.25], 200, 250)])
+def test_fall_of_each_mode(drops, replica, chain):
+    print(f"RBL falls {drops} V in the reads of the modes sequence: replica {replica} mV, delay chain {chain} mV")
+    cycles = access.modes_sequence()
+    time, waves, cycles = synthetic([1.5] * 5, cycles=cycles, drops_v=drops)
+    assert min(access.falls_mv(time, waves, cycles, VDD, chain=False)) == pytest.approx(replica, abs=0.5)
+    assert min(access.falls_mv(time, waves, cycles, VDD, chain=True)) == pytest.approx(chain, abs=0.5)

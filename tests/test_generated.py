@@ -12,6 +12,10 @@ ROOT = Path(__file__).resolve().parents[1]
 GENERATED = [
     ("sonde.pattern", "stimulus", "benches/pattern_stimulus.sp"),
     ("sonde.access", "stimulus", "benches/access_stimulus.sp"),
+    ("sonde.access", "modes-stimulus", "benches/access_modes_stimulus.sp"),
+    ("sonde.replica", "read-deck", "benches/tran_replica.sp"),
+    ("sonde.replica", "trip-deck", "benches/dc_replica_trip.sp"),
+    ("sonde.replica", "cap-deck", "benches/ac_replica_cap.sp"),
     ("sonde.power", "stimulus", "benches/power_stimulus.sp"),
     ("sonde.sleep_entry", "stimulus", "benches/sleep_entry_stimulus.sp"),
     ("sonde.sequence", "initial", "benches/initial_state.sp"),
@@ -49,4 +53,7 @@ def test_replica_on_ports_agree():
     schematic = load("cells/sonde_array.py", "schematic_array")
     drawn = load("layout/sonde_array.py", "drawn_array")
     assert schematic.REPLICA_ON_PORTS == drawn.REPLICA_ON_PORTS
+    print("replica on-ports of the replica bench against the array")
+    from sonde import replica
+    assert replica.REPLICA_ON_PORTS == schematic.REPLICA_ON_PORTS
     assert (schematic.ROWS, schematic.COLUMNS) == (drawn.ROWS, drawn.COLUMNS)
