@@ -22,27 +22,29 @@ Block diagram
 
 ::
 
-    CLK EN WE A[3:0] SLEEP                  D[15:0]
-     |   |  |   |     |                        |
-    +v---v--v---v-----v--+  WREN_B      +------v--------------+
-    | control: kit flops |------------->| write driver x16    |
-    | for EN WE A D and  |              | (NOR2 pair)         |
-    | SLEEP, enables     |              +------+--------------+
-    +--+------+----+-----+                     | WBL, WBLB
-       | A    | CLK ^ early, last       +------v--------------+
-    +--v----+ |   +-+-----------+ RWL   |  8T array 16 x 16   |
-    | NAND- | +-->| delay chain | WWL   |  (VDDA)             |
-    | NOR   |     +-------------+------>|                     |
-    | decode|--> wordline drivers ----->+------+--------------+
-    +-------+    (RWLEN, WWLEN)                | RBL x16
-                                        +------v--------------+
-                            PCH_B, SAE  | RBL precharge, REF  |
-                            ----------->| node x16, StrongARM |<-- VREF (1 pF MIM)
-                                        | and NAND SR latch   |
-    VDD -+-[PMOS header]-+- VDDA        +------+--------------+
-         +-[stack and    |                     |
-         |  follower]----+                     Q[15:0]
-             ^ registered SLEEP
+     CLK EN WE A[3:0] SLEEP TSEL             D[15:0]
+      |   |  |   |     |     |                  |
+     +v---v--v---v-----v-----v+ WREN_B   +------v--------------+
+     | control: kit flops for |--------->| write driver x16    |
+     | EN WE A D SLEEP TSEL,  |          | (NOR2 pair)         |
+     | enables, SAE source    |          +------+--------------+
+     +-+-----+--------^----^--+                 | WBL, WBLB
+       | A   | CLK    |last|DET          +------v--------------+---------+
+     +-v---+ | +------+--+ |       RWL   |  8T array 16 x 16   | replica |
+     |NAND-| +>|delay    | |       WWL   |  (VDDA)             | column  |
+     |NOR  |   |chain    | |  ---------->|                     | (RRBL)  |
+     |dec. |-->wordline drivers, RRWL -->+------+--------------+----+----+
+     +-----+   (RWLEN, WWLEN)  |                | RBL x16           | RRBL
+                               |         +------v--------------+----v----+
+                               | PCH_B,  | RBL precharge, REF  | replica |
+                               | SAE --->| node x16, StrongARM |  slice, |
+                               |         | and NAND SR latch   | detector|
+                               |         +------+--------------+----+----+
+                               +--------------- | ----- DET --------+
+     VDD -+-[PMOS header]-+- VDDA               |    VREF (1 pF MIM)
+          +-[stack and    |                     Q[15:0]
+          |  follower]----+
+              ^ registered SLEEP
 
 Pins
 ----
@@ -75,6 +77,10 @@ Pins
    * - SLEEP
      - input
      - 1 opens the header and blocks every access (retention), registered on CLK like EN
+   * - TSEL
+     - input
+     - Source of the sense enable, registered on CLK like EN: 0 the replica bitline (normal use),
+       1 the fixed delay chain
    * - VREF
      - input
      - Sense reference, VDD - 120 mV through its own source impedance

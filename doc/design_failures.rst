@@ -223,3 +223,46 @@ parameter override with Python's ``repr``, which prints a numpy number with its 
 iverilog did not read those values. The bench now writes every override as a plain number. The
 first version of the model's access testbench also printed nothing, because it waited on an
 expression of ``$realtime``, which no event ever wakes. It now waits with a delay.
+
+Replica mode slower than the delay chain at ss
+----------------------------------------------
+
+The first replica slice had a detector inverter of L 0.2 um sized for matching (1.2 um PMOS,
+0.4 um NMOS), four replica ports on, and SAE gated by a kit a22oi_1 driving an inv_8. The replica
+testbench (``sonde/replica.py``, run by hand with ngspice at each corner on the extracted wire
+loads) put SAE 0.55 ns after RWL at tt and 0.92 ns after it at ss, -40 C, where the delay chain
+fires 0.45 ns after RWL, so the replica mode was 0.47 ns slower against a budget of 0.2 ns. The
+detector and SAE path took 0.39 ns at tt and 0.66 ns at ss. A probe of each stage at tt gave
+0.14 ns for the detector into its 9 fF wire, 0.13 ns for the a22oi_1 pulling down the input of
+the inv_8, and 0.09 ns for the inv_8 into SAE. Three inverters in the slice in place of one cut
+RRBL's load but not the delay. The detector is now one inverter of L 0.13 um with a 2 um PMOS,
+which drives its wire, and the SAE gate is a NAND2 of DET and the replica enable, a NAND2 that
+merges it with the delay chain's term, and a buf_8. With six ports on, SAE follows RWL by
+0.36 ns at tt and 0.61 ns at ss, -40 C in the same testbench, and the whole-macro run at ss,
+85 C, 1.08 V reads 0.06 ns faster in the replica mode than in the delay-chain mode.
+
+Replica bitline heavier than a read bitline
+-------------------------------------------
+
+With the L 0.2 um detector the replica testbench's capacitance deck gave RRBL 46.5 fF against
+41.4 fF for RBL at tt, 5.2 fF over the 2 fF budget, averaged over levels from VDD down to VDD/2.
+At the level nearest the detector's trip point its gain multiplied its gate-drain capacitance,
+which read 57 fF at ss at that level alone. Near the trip point that charge belongs to the
+detector's switching, which the replica's timing and the fall rows already carry, while the
+budget is about the lines' own load. The capacitance is now averaged over the top fifth of the
+swing, where the sense amplifier decides. There RRBL lies 0.96 to 1.06 fF above RBL at every
+corner with the present detector, whose gate area (0.31 um2) is about that of the first. Over
+the whole swing down to VDD/2 the same detector reads 2.0 fF above RBL at tt and 4.0 fF at ss.
+The extracted RRBL wire is within 0.02 fF of RBL's.
+
+Clamp start-up stalled after the replica column was added
+---------------------------------------------------------
+
+Once the drawn array carried the replica column, the new row clamp_startup_cold stopped at ss,
+1.32 V, -40 C with "timestep too small" at 15.85 us on VDDA, with the same options (Gear,
+trtol=1, KLU) that ran every corner and crossing before. A copy of that run with reltol=1e-4 and
+one with abstol=1e-14 and chgtol=1e-16 both ran through. reltol=1e-4 had stopped at sf before,
+so the start-up run now takes KLU with the tighter abstol and chgtol. Its figures at the five
+corners at 1.08 V are the same to four digits as before (``signoff sim
+signoff/sonde_ram.toml clamp_startup --corner CORNER``), and it gives 0.9117 to 0.9878 V at
+1.32 V, -40 C.

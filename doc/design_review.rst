@@ -4,8 +4,10 @@ Design review
 The plan of sonde-ram was reviewed before any design work by reading and hand calculation, and a
 second set of cases was raised against the plan later. A second review round (R7 to R19) looked at
 the landed schematic macro and at the plan for the drawn array, the model and the self-test
-controller. Each finding below is kept with the case that fails, how severe it is, what was done,
-and the test or run that now covers it. The figures that the runs give are in the README.
+controller. A third round (R20 to R24) looked at the plan for the replica-bitline read and the
+floorplan before they were built. Each finding below is kept with the case that fails, how severe
+it is, what was done, and the test or run that now covers it. The figures that the runs give are in
+the README.
 
 Findings on the plan
 --------------------
@@ -196,8 +198,9 @@ Findings on the landed macro and the drawn array
        project rows model_read_margin (at least 0 mV) and model_access (at most 5 ns) at every
        corner. The planted slip takes SAE from the early tap inside the control block, which the
        model's timing run instantiates, and drives the read margin to -109 mV at ss (one run of
-       the patched copy here).
-     - [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin"
+       the patched copy here). Since the replica read became the default mode, this slip reaches
+       only the delay-chain mode, and its own read margin row holds it (R24).
+     - [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin_chain"
    * - R14
      - The logic fault "a down element counts up" leaves every verdict of the self-test bench
        right.
@@ -236,8 +239,9 @@ Findings on the landed macro and the drawn array
        itself; the planted one takes the early tap in place of the last. SAE then rises only
        0.13 ns after RWL at ss and the stored 0 is read against a difference of the wrong sign.
        Under the fault the model gives no access time and skips the transistor run, so each
-       corner's rerun takes about 35 s.
-     - [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin"
+       corner's rerun takes about 35 s. The slip now sits in the delay-chain input of the SAE gate
+       (R24).
+     - [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin_chain"
    * - R18
      - The layout fault as a patch to the layout script. The sign-off command builds nothing, so
        the copy would keep the unpatched GDS.
@@ -253,3 +257,60 @@ Findings on the landed macro and the drawn array
        controller done, and counts every wrong bit of the 1,024 read. A D[3]/D[4] crossing tried
        in a copy gave 64 wrong bits.
      - bist bench, failures figure
+
+Findings on the replica-bitline read
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The read wordline stopped at SAE. SAE is gated by RWLEN, so cutting RWLEN at SAE makes RWL
+       and SAE oscillate until CLK falls, and cutting it at the detector leaves SAE too short for
+       the sense amplifier to set Q.
+     - high
+     - The read wordline keeps its whole high phase. SAE is RWLEN AND the detector's output (or
+       the last tap with TSEL high), so it falls with RWLEN when CLK falls.
+     - access bench in the replica mode at every corner and both temperatures (Q of every bit
+       after a read of the opposite data); access_modes run at ss, 85 C in both modes
+   * - R21
+     - The detector and SAE path do not track the cell. With the kit's gates after the detector,
+       a replica of two to four ports fires SAE up to 0.34 ns later than the delay chain at ss.
+     - high
+     - The detector is one inverter in the replica slice, and SAE comes through two NAND2 and a
+       buf_8. Six ports are on, chosen from the replica testbench's times at ss, where four left
+       the replica mode 0.29 ns slower than the delay chain. The fall of a 0-reading RBL at SAE and
+       the replica mode's access against the delay chain's are rows.
+     - project rows replica_fall (every corner), replica_fall_mismatch (sf, 30 samples,
+       mean - 3 sigma) and access_replica_over_chain (ss, 85 C, 1.08 V)
+   * - R22
+     - The energy saving claimed for stopping the wordline early is not there: at most 7 uW, and
+       the replica's own RRBL and RRWL add about 50 fJ a read.
+     - medium
+     - The claim was dropped with the wordline stop. The power run reads in the replica mode and
+       counts the replica's energy.
+     - power bench (active_power at tt, replica mode)
+   * - R23
+     - RRBL loaded unlike an RBL. The sense amplifier's input device puts 7 to 11 fF on every
+       RBL, and a detector in the control corner would add a long wire to RRBL.
+     - medium
+     - A replica slice below the replica column holds the precharge and sleep discharge of an RBL,
+       a copy of the input device on RRBL, and the detector, so only the detector's output leaves
+       it. The replica column is drawn from the bitcell's read port on the RBL track with the same
+       VSS shields.
+     - project row replica_cap_match (every corner); extracted rrbl wire against rbl0
+   * - R24
+     - The planted model fault once the replica is the default. The slip in the delay chain's
+       tap reaches only the delay-chain mode, which no locked row runs.
+     - medium
+     - A second fault is planted in the replica slice, whose detector reads RRWL in place of
+       RRBL; the model's timing run instantiates the slice, so the replica-mode read margin goes
+       negative. The delay-chain slip stays, caught by the delay-chain mode's read margin.
+     - [[fault]] tests/faults/replica_detector_rrwl.patch, fails = "spec:model_read_margin";
+       [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin_chain"

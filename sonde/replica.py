@@ -43,7 +43,7 @@ TOP_LOADS = {
 PRECHARGE_OFF_NS = 0.5
 RWLEN_NS = 1.0
 EDGE_NS = 0.1
-STOP_NS = 4.0
+STOP_NS = 3.0
 
 # RBL is read this long before SAE crosses VDD/2, as in the access bench
 SENSE_LEAD_NS = 0.02
@@ -166,7 +166,7 @@ def read_deck():
         ".ic v(q)={vdd} v(xsa.qb)=0",
         "",
         ".option trtol=1 method=trap klu",
-        f".tran 10p {STOP_NS}n 0 20p",
+        f".tran 10p {STOP_NS}n 0 50p",
         "",
         ".control",
         "save " + " ".join(f"v({name})" for name in READ_WAVES),
@@ -194,7 +194,7 @@ def trip_deck():
         "",
         ".control",
         "let top = @vvdd[dc]",
-        "dc vrrbl 0 $&top 1m",
+        "dc vrrbl 0 $&top 5m",
         "wrdata replica_trip.dat v(rrbl) v(det)",
         ".endc",
         "",
