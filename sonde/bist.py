@@ -129,8 +129,8 @@ def selector_text(models):
         "    case (MODEL)",
     ]
     for index, model in enumerate(models):
-        lines.append(f"        {index}: {module_name(model)} ram (.CLK, .EN, .WE, .SLEEP, .A, .D, .Q, "
-                     f".VREF({VREF_V}), .VDD({VDD_V}), .VSS({VSS_V}));")
+        lines.append(f"        {index}: {module_name(model)} ram (.CLK, .EN, .WE, .SLEEP, .TSEL(1'b0), .A, .D, "
+                     f".Q, .VREF({VREF_V}), .VDD({VDD_V}), .VSS({VSS_V}));")
     lines += ["    endcase", "endmodule", ""]
     return "\n".join(lines)
 

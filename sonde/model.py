@@ -6,15 +6,17 @@ import re
 import shutil
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
 from sonde import access
 from sonde.latch_noise import SimulationError, filled_deck, run_ngspice
-from sonde.sa_offset import NetlistError, net_capacitance, spice_number
-from sonde.sequence import BITS, WORDS, crossing_ns, load_waves
+from sonde.replica import REPLICA_ON_PORTS, TRIP_DECK, TRIP_WAVES, replica_column, trip_point
+from sonde.sa_offset import NetlistError
+from sonde.sequence import BITS, WORDS, Cycle, crossing_ns, load_waves
+from sonde.wires import array_wires, deck_values, top_estimates
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -26,9 +28,19 @@ ACCESS_BENCH = ROOT / "tb" / "sonde_ram_model_access_tb.sv"
 TOP_NETLIST = CELLS / "sonde_ram.sp"
 ACCESS_DECK = BENCHES / "tran_access.sp"
 
-# rows of the timing run: the first read sets the registers, the second is timed
+# Cycles of the timing run as (EN, row, TSEL). The first read sets the registers, the second is
+# timed in the replica mode, TSEL changes in the idle cycle, and the last read is timed on the
+# delay chain. Rows 5 and 10 alternate, so every address bit changes at each timed edge.
 FIRST_ROW = 5
 TIMED_ROW = 10
+TIMING_CYCLES = (
+    (True, FIRST_ROW, False),
+    (True, TIMED_ROW, False),
+    (False, FIRST_ROW, True),
+    (True, TIMED_ROW, True),
+)
+REPLICA_READ = 1
+CHAIN_READ = 3
 FIRST_EDGE_NS = 2.0
 CYCLE_NS = 20.0
 INPUT_DELAY_NS = 2.0
@@ -37,10 +49,18 @@ EDGE_NS = 0.1
 # RBL is timed from RWL at VDD/2 until it has fallen this far
 DISCHARGE_V = 0.3
 
+# RRBL is timed from RRWL at VDD/2 down to this fraction of VDD. The window holds the detector's
+# trip point at every corner, yet does not depend on it, so C_RRBL is still measured when a slip
+# puts the trip point at VDD.
+REPLICA_END_SHARE = 0.5
+
 # sense amplifier input differences, RBL below REF (a 0) or above it (a 1 at the precharge level)
 SENSE_POINTS = (("small", 0.04, False), ("mid", 0.12, True), ("large", 0.36, False))
 SENSE_DELAY_NS = 1.5
 REFERENCE_DROP_V = 0.12
+
+# the model's SAE time must reproduce the timing run's within this
+SAE_TOLERANCE_NS = 1e-3
 
 # estimated wire loads of the top level that the timing run carries too
 TOP_WIRES = {
@@ -51,6 +71,8 @@ TOP_WIRES = {
     "c_rwlen_wire": "rwlen",
     "c_wwlen_wire": "wwlen",
     "c_predecode_wire": "low_b0",
+    "c_rrwl_route": "rrwl",
+    "c_det_route": "det",
 }
 
 ARRAY_WIRES = {
@@ -58,11 +80,20 @@ ARRAY_WIRES = {
     "c_ref_wire": "ref0",
     "c_rwl_wire": f"rwl{TIMED_ROW}",
     "c_wwl_wire": f"wwl{TIMED_ROW}",
+    "c_rrbl_wire": "rrbl",
+    "c_rrwl_wire": "rrwl",
 }
 
-TIMING_WAVES = ["clk", "rwl", "sae"]
-COLUMN_WAVES = ["rwl", "rbl", "iread", "sae"] + [
+COLUMN_LOADS = ("c_rbl_wire", "c_ref_wire", "c_rwl_wire", "c_rrbl_wire", "c_rrwl_wire", "c_rrwl_route", "c_det_route")
+
+TIMING_WAVES = ["clk", "rwl", "rrwl", "sae"]
+COLUMN_WAVES = ["rwl", "rbl", "iread", "rrwl", "rrbl", "ireplica", "sae"] + [
     f"{signal}_{name}" for name, _dv, _high in SENSE_POINTS for signal in ("set", "q")]
+
+# figures of the model's access testbench, for the replica mode and then the delay-chain mode
+MODES = (("", "replica"), ("_chain", "delay-chain"))
+MODEL_FIGURES = [f"model_{name}{suffix}{unit}" for suffix, _mode in MODES
+                 for name, unit in (("reads", ""), ("margin", "_mv"), ("sae", "_ns"), ("access", "_ns"), ("errors", ""))]
 
 SIMULATOR_TIMEOUT_S = 600
 
@@ -81,19 +112,25 @@ SUPPLIES = [
 @dataclass
 class Parameters:
     t_wl_ns: float
-    t_sae_ns: float
     i_read_ua: float
     c_rbl_ff: float
     t0_ns: float
     tau_ns: float
     v1_v: float
     t_q_ns: float
+    t_rwl_ns: float
+    c_rrbl_ff: float
+    v_m_v: float
+    t_det_ns: float
+    k: int
+    t_sae_chain_ns: float
 
     def overrides(self):
         return {
-            "T_WL_NS": self.t_wl_ns, "T_SAE_NS": self.t_sae_ns, "I_READ_UA": self.i_read_ua,
-            "C_RBL_FF": self.c_rbl_ff, "T0_NS": self.t0_ns, "TAU_NS": self.tau_ns,
-            "V1_V": self.v1_v, "T_Q_NS": self.t_q_ns,
+            "T_WL_NS": self.t_wl_ns, "I_READ_UA": self.i_read_ua, "C_RBL_FF": self.c_rbl_ff,
+            "T0_NS": self.t0_ns, "TAU_NS": self.tau_ns, "V1_V": self.v1_v, "T_Q_NS": self.t_q_ns,
+            "T_RWL_NS": self.t_rwl_ns, "C_RRBL_FF": self.c_rrbl_ff, "V_M_V": self.v_m_v,
+            "T_DET_NS": self.t_det_ns, "REPLICA_PORTS": self.k, "T_SAE_CHAIN_NS": self.t_sae_chain_ns,
         }
 
 
@@ -111,9 +148,27 @@ def step_points(changes, initial):
     return points
 
 
+def timing_sources():
+    """Clock and the EN, TSEL and address sources of the timing run's cycles."""
+    level = {False: "0", True: "{vdd}"}
+    clock = [(0, 0)]
+    for index in range(len(TIMING_CYCLES)):
+        edge = FIRST_EDGE_NS + index * CYCLE_NS
+        clock += [(edge, 0), (round(edge + EDGE_NS, 3), "{vdd}"), (edge + CYCLE_NS / 2, "{vdd}"),
+                  (round(edge + CYCLE_NS / 2 + EDGE_NS, 3), 0)]
+    lines = [f"VCLK clk_source 0 {pwl(clock)}"]
+
+    # each cycle's inputs change during the cycle before
+    inputs = {"en": [cycle[0] for cycle in TIMING_CYCLES], "tsel": [cycle[2] for cycle in TIMING_CYCLES]}
+    inputs.update({f"a{bit}": [bool(cycle[1] >> bit & 1) for cycle in TIMING_CYCLES] for bit in range(4)})
+    for name, levels in inputs.items():
+        changes = [(FIRST_EDGE_NS + (index - 1) * CYCLE_NS + INPUT_DELAY_NS, level[levels[index]])
+                   for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
+        lines.append(f"V{name.upper()} {name}_source 0 {pwl(step_points(changes, level[levels[0]]))}")
+    return lines
+
+
 def timing_deck():
-    first = FIRST_EDGE_NS
-    second = first + CYCLE_NS
     lines = [
         "* sonde-ram model read timing testbench",
         "* Generated by sonde/model.py timing-deck; do not edit.",
@@ -126,25 +181,19 @@ def timing_deck():
         "* supplies, the macro apart from the bench drivers",
         *SUPPLIES,
         "",
-        f"* reads of row {FIRST_ROW} and then row {TIMED_ROW}, every address bit changing",
-    ]
-    clock = [(0, 0), (first, 0), (first + EDGE_NS, "{vdd}"), (first + CYCLE_NS / 2, "{vdd}"),
-             (first + CYCLE_NS / 2 + EDGE_NS, 0), (second, 0), (second + EDGE_NS, "{vdd}")]
-    lines.append(f"VCLK clk_source 0 {pwl(clock)}")
-    lines += ["VEN en_source 0 {vdd}", "VWE we_source 0 0", "VSLEEP sleep_source 0 0", "VD d_source 0 0"]
-    for bit in range(4):
-        before, after = FIRST_ROW >> bit & 1, TIMED_ROW >> bit & 1
-        change = first + INPUT_DELAY_NS
-        level = {0: "0", 1: "{vdd}"}
-        points = step_points([(change, level[after])] if after != before else [], level[before])
-        lines.append(f"VA{bit} a{bit}_source 0 {pwl(points)}")
-    lines += [
+        f"* reads of rows {FIRST_ROW} and {TIMED_ROW} in the replica mode, TSEL high in an idle cycle,",
+        f"* and a read of row {TIMED_ROW} on the delay chain",
+        *timing_sources(),
+        "VWE we_source 0 0",
+        "VSLEEP sleep_source 0 0",
+        "VD d_source 0 0",
         "",
         "* input drivers",
         "XDCLK clk clk_source vddb 0 sg13g2_buf_2",
         "XDEN en en_source vddb 0 sg13g2_buf_1",
         "XDWE we we_source vddb 0 sg13g2_buf_1",
         "XDSLEEP sleep sleep_source vddb 0 sg13g2_buf_1",
+        "XDTSEL tsel tsel_source vddb 0 sg13g2_buf_1",
     ]
     lines += [f"XDA{bit} a{bit} a{bit}_source vddb 0 sg13g2_buf_1" for bit in range(4)]
     lines.append("XDD d d_source vddb 0 sg13g2_buf_1")
@@ -155,9 +204,9 @@ def timing_deck():
     lines += [
         "",
         "* control, delay chain and decoder as in the macro",
-        "XCONTROL clk en we sleep a0 a1 a2 a3",
+        "XCONTROL clk en we sleep tsel a0 a1 a2 a3",
         f"+ {data}",
-        "+ early late clk_chain",
+        "+ early late det clk_chain",
         "+ ra0 ra0_b ra1 ra1_b ra2 ra2_b ra3 ra3_b",
         f"+ {dq}",
         f"+ {dq_b}",
@@ -169,6 +218,13 @@ def timing_deck():
         "* wordline drivers",
     ]
     lines += [f"XWL{row} sel{row} rwlen wwlen rwl{row} wwl{row} vdd 0 sonde_wl_driver" for row in range(WORDS)]
+    lines += [
+        "",
+        f"* replica wordline driver, replica column with {REPLICA_ON_PORTS} ports on RRWL, and its slice",
+        "XWLREPLICA vdd rwlen 0 rrwl wwl_replica vdd 0 sonde_wl_driver",
+        *replica_column("rrwl"),
+        "XREPLICA rrbl rrwl pch_b sleep_r det vdd 0 sonde_replica_slice",
+    ]
     lines += ["", "* read columns, loading SAE and PCH_B as in the macro"]
     for column in range(BITS):
         lines.append(f"XPCH{column} rbl{column} ref{column} vref pch_b sleep_r vdd 0 sonde_precharge")
@@ -185,6 +241,7 @@ def timing_deck():
     for row in range(WORDS):
         lines.append(f"CRWL{row} rwl{row} 0 {{c_rwl_wire}}")
         lines.append(f"CWWL{row} wwl{row} 0 {{c_wwl_wire}}")
+    lines += ["CRRBL rrbl 0 {c_rrbl_wire}", "CRRWL rrwl 0 {c_rrwl_wire}"]
     for name, net in TOP_WIRES.items():
         nets = [f"{prefix}{index}" for prefix in ("low_b", "high_b") for index in range(4)] \
             if name == "c_predecode_wire" else [net]
@@ -194,16 +251,17 @@ def timing_deck():
     lines.append(".ic " + " ".join(
         f"v(q{TIMED_ROW}_{column})={'{vdd}' if column % 2 else 0} v(qb{TIMED_ROW}_{column})={0 if column % 2 else '{vdd}'}"
         for column in range(BITS)))
-    stop = second + CYCLE_NS / 2 - 2
+    stop = FIRST_EDGE_NS + CHAIN_READ * CYCLE_NS + CYCLE_NS / 2 - 2
+    saves = f"v(clk) v(rwl{TIMED_ROW}) v(rrwl) v(sae)"
     lines += [
         "",
         ".option trtol=1 method=trap klu",
         f".tran 20p {stop}n 0 0.5n",
         "",
         ".control",
-        f"save v(clk) v(rwl{TIMED_ROW}) v(sae)",
+        f"save {saves}",
         "run",
-        f"wrdata model_timing.dat v(clk) v(rwl{TIMED_ROW}) v(sae)",
+        f"wrdata model_timing.dat {saves}",
         ".endc",
         "",
         ".end",
@@ -217,10 +275,14 @@ def column_deck():
         "* sonde-ram model read column and sense amplifier testbench",
         "* Generated by sonde/model.py column-deck; do not edit.",
         "",
-        "* wire loads, replaced by the extracted values",
+        "* wire loads, replaced by the extracted values and the top-level estimates",
         ".param c_rbl_wire=26f",
         ".param c_ref_wire=26f",
         ".param c_rwl_wire=19f",
+        ".param c_rrbl_wire=26f",
+        ".param c_rrwl_wire=19f",
+        ".param c_rrwl_route=9f",
+        ".param c_det_route=9f",
         "",
         "* supplies",
         *SUPPLIES,
@@ -254,6 +316,24 @@ def column_deck():
         "XLQ qload q vddb 0 sg13g2_buf_1",
         "CRBLWIRE rbl 0 {c_rbl_wire}",
         "CREFWIRE ref 0 {c_ref_wire}",
+        "",
+        f"* replica column: its {REPLICA_ON_PORTS} ports on RRWL discharge RRBL through one ammeter, and the",
+        "* SAE gate loads the detector as in the control block",
+        "XWLREPLICA vdd rwlen 0 rrwl wwl_replica vdd 0 sonde_wl_driver",
+        "CRRWLWIRE rrwl 0 {c_rrwl_wire}",
+        "XCRRWL rrwl 0 cparasitic c={c_rrwl_route}",
+        "VIREPLICA rrbl rrbl_ports 0",
+    ]
+    for row in range(WORDS):
+        if row < REPLICA_ON_PORTS:
+            lines.append(f"XREPLICA{row} rrbl_ports rrwl vdd 0 sonde_replica_cell")
+        else:
+            lines.append(f"XREPLICA{row} rrbl 0 vdd 0 sonde_replica_cell")
+    lines += [
+        "XREPLICA rrbl rrwl pch_b 0 det vdd 0 sonde_replica_slice",
+        "XSENSEREPLICA det 0 rwlen 0 vdd sae_replica vdd 0 sonde_control_sae",
+        "CRRBLWIRE rrbl 0 {c_rrbl_wire}",
+        "XCDET det 0 cparasitic c={c_det_route}",
     ]
     for name, dv, high in SENSE_POINTS:
         sign = "+" if high else "-"
@@ -282,7 +362,7 @@ def column_deck():
     lines += ["", "* cell and output latch states, each output latch opposite to its read"]
     lines += [f".ic {state}" for state in states]
 
-    saves = ["v(rwl)", "v(rbl)", "i(viread)", "v(sae)"]
+    saves = ["v(rwl)", "v(rbl)", "i(viread)", "v(rrwl)", "v(rrbl)", "i(vireplica)", "v(sae)"]
     for name, _dv, high in SENSE_POINTS:
         saves += [f"v(xsa_{name}.{'seta' if high else 'setb'})", f"v(q_{name})"]
     stop = FIRST_EDGE_NS + SENSE_DELAY_NS + 3.0
@@ -304,34 +384,61 @@ def column_deck():
 
 # ---------------------------------------------------------------- measurements
 
-def read_timing(time, waves, vdd):
-    """t_wl and t_sae of the timed read, from CLK at VDD/2."""
-    second = FIRST_EDGE_NS + CYCLE_NS
+def read_timing(time, waves, vdd, edge_ns):
+    """t_wl, t_rwl and t_sae of the read at the clock edge near edge_ns, each from CLK at VDD/2."""
     half = vdd / 2
-    clock = crossing_ns(time, waves["clk"], half, second - 1.0, second + CYCLE_NS / 2, rising=True)
-    wordline = crossing_ns(time, waves["rwl"], half, clock, second + CYCLE_NS / 2, rising=True)
-    sense = crossing_ns(time, waves["sae"], half, clock, second + CYCLE_NS / 2, rising=True)
-    return wordline - clock, sense - clock
+    stop = edge_ns + CYCLE_NS / 2
+    clock = crossing_ns(time, waves["clk"], half, edge_ns - 1.0, stop, rising=True)
+    wordline = crossing_ns(time, waves["rwl"], half, clock, stop, rising=True)
+    replica = crossing_ns(time, waves["rrwl"], half, clock, stop, rising=True)
+    sense = crossing_ns(time, waves["sae"], half, clock, stop, rising=True)
+    return wordline - clock, replica - clock, sense - clock
+
+
+def discharge(time, wordline, bitline, current, vdd, end_v):
+    """Mean current (uA) and capacitance (fF) of a bitline that read ports discharge.
+
+    The window runs from the wordline at VDD/2 until the bitline has fallen to end_v. The current
+    is the charge through the ports over the window's length, and the capacitance is that charge
+    over the bitline's drop in the window.
+    """
+    end_ns = time[-1] * 1e9
+    start = crossing_ns(time, wordline, vdd / 2, 0.0, end_ns, rising=True)
+    stop = crossing_ns(time, bitline, end_v, start, end_ns, rising=False)
+    inside = (time >= start * 1e-9) & (time <= stop * 1e-9)
+    grid = np.concatenate(([start * 1e-9], time[inside], [stop * 1e-9]))
+    flow = np.interp(grid, time, current)
+    charge = float(np.sum(0.5 * (flow[1:] + flow[:-1]) * np.diff(grid)))
+    drop = float(np.interp(start * 1e-9, time, bitline)) - end_v
+    if not (charge > 0 and drop > 0 and stop > start):
+        raise ValueError(f"the bitline did not discharge through its read ports (charge {charge:.3g} C, "
+                         f"drop {drop:.3g} V)")
+    return charge / ((stop - start) * 1e-9) * 1e6, charge / drop * 1e15
 
 
 def read_column(time, waves, vdd):
-    """I_read (uA) and C_RBL (fF) from the discharge of a column by one read port.
+    """I_read (uA) and C_RBL (fF): one read port takes RBL DISCHARGE_V below VDD."""
+    return discharge(time, waves["rwl"], waves["rbl"], waves["iread"], vdd, vdd - DISCHARGE_V)
 
-    The window runs from RWL at VDD/2 until RBL has fallen DISCHARGE_V below VDD. The current is
-    the charge through the read port over the window's length, and the capacitance is that
-    charge over RBL's drop in the window.
-    """
-    end_ns = time[-1] * 1e9
-    start = crossing_ns(time, waves["rwl"], vdd / 2, 0.0, end_ns, rising=True)
-    stop = crossing_ns(time, waves["rbl"], vdd - DISCHARGE_V, start, end_ns, rising=False)
-    inside = (time >= start * 1e-9) & (time <= stop * 1e-9)
-    grid = np.concatenate(([start * 1e-9], time[inside], [stop * 1e-9]))
-    current = np.interp(grid, time, waves["iread"])
-    charge = float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(grid)))
-    drop = float(np.interp(start * 1e-9, time, waves["rbl"])) - (vdd - DISCHARGE_V)
-    if not (charge > 0 and drop > 0):
-        raise ValueError(f"RBL did not discharge through the read port (charge {charge:.3g} C, drop {drop:.3g} V)")
-    return charge / ((stop - start) * 1e-9) * 1e6, charge / drop * 1e15
+
+def replica_discharge(time, waves, vdd):
+    """Current of every replica port together (uA) and C_RRBL (fF), from VDD to REPLICA_END_SHARE of it."""
+    return discharge(time, waves["rrwl"], waves["rrbl"], waves["ireplica"], vdd, REPLICA_END_SHARE * vdd)
+
+
+def replica_fall_ns(c_rrbl_ff, vdd, v_m, ports, i_read_ua):
+    """Time for k read currents to take C_RRBL from VDD to the trip point (fF V / uA is ns)."""
+    values = (c_rrbl_ff, vdd, v_m, i_read_ua)
+    if not all(math.isfinite(value) for value in values) or c_rrbl_ff <= 0 or i_read_ua <= 0 or ports < 1:
+        raise ValueError(f"the replica fall needs a positive C_RRBL, I_read and port count, got {values} and {ports}")
+    if not 0 < v_m <= vdd:
+        raise ValueError(f"the trip point {v_m} V lies outside 0 to VDD ({vdd} V)")
+    return c_rrbl_ff * (vdd - v_m) / (ports * i_read_ua)
+
+
+def detector_ns(t_sae, t_rwl, c_rrbl_ff, vdd, v_m, ports, i_read_ua):
+    """t_det: what the replica-mode SAE time leaves after RRWL and the fall of RRBL to V_M."""
+    return t_sae - t_rwl - replica_fall_ns(c_rrbl_ff, vdd, v_m, ports, i_read_ua)
 
 
 def sense_delays(time, waves, vdd):
@@ -371,14 +478,22 @@ def access_error_pct(model_ns, transistor_ns):
 
 # ---------------------------------------------------------------- model run
 
+def model_sequence():
+    """The access sequence in the replica mode, then again on the delay chain after TSEL rises
+    in an idle cycle."""
+    replica = access.access_sequence()
+    return [*replica, Cycle("idle", tsel=True), *(replace(cycle, tsel=True) for cycle in replica)]
+
+
 def sequence_file(path, cycles):
-    """One line a cycle: operation (0 idle, 1 write, 2 read), address and data, in hex."""
+    """One line a cycle: operation (0 idle, 1 write, 2 read), address, data and TSEL, in hex."""
     codes = {"idle": 0, "write": 1, "read": 2}
-    path.write_text("".join(f"{codes[cycle.operation]:x} {cycle.address:x} {cycle.data:04x}\n" for cycle in cycles))
+    path.write_text("".join(f"{codes[cycle.operation]:x} {cycle.address:x} {cycle.data:04x} {int(cycle.tsel)}\n"
+                            for cycle in cycles))
 
 
 def run_model(folder, parameters, vdd, cycles):
-    """Run the model through the cycles in Icarus; return (access ns, read margin mV)."""
+    """Run the model through the cycles in Icarus; return its figures for both SAE sources."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
@@ -401,18 +516,21 @@ def run_model(folder, parameters, vdd, cycles):
 
 
 def model_figures(log):
-    """Access time, read margin and read errors from the model bench's log."""
+    """Reads, read margin, SAE time, access time and read errors of each mode from the model bench's log."""
     figures = {}
-    for name in ("model_access_ns", "model_margin_mv", "model_reads", "model_errors"):
-        match = re.search(rf"^{name} = (\S+)$", log, re.MULTILINE)
-        if not match:
-            raise SimulationError(f"model bench printed no {name}")
+    for name in MODEL_FIGURES:
+        found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"model bench printed {name} {len(found)} times, not once")
         try:
-            figures[name] = float(match.group(1))
+            figures[name] = float(found[0])
         except ValueError:
-            raise SimulationError(f"model bench: {name} = {match.group(1)} is not a number") from None
-    if not all(math.isfinite(value) for value in figures.values()) or figures["model_reads"] < 1:
-        raise SimulationError(f"model bench figures are not usable: {figures}")
+            raise SimulationError(f"model bench: {name} = {found[0]} is not a number") from None
+    if not all(math.isfinite(value) for value in figures.values()):
+        raise SimulationError(f"model bench figures are not finite: {figures}")
+    for suffix, mode in MODES:
+        if figures[f"model_reads{suffix}"] < 1:
+            raise SimulationError(f"model bench made no read in the {mode} mode")
     return figures
 
 
@@ -454,37 +572,46 @@ def transistor_access_ns(folder, header, netlist, vdd):
 # ---------------------------------------------------------------- command
 
 def wire_loads(netlist_text):
-    loads = {}
-    wires = net_capacitance(netlist_text, list(ARRAY_WIRES.values()))
-    for name, net in ARRAY_WIRES.items():
-        loads[name] = f"{wires[net]:.6g}"
-    top = TOP_NETLIST.read_text()
-    for name, net in TOP_WIRES.items():
-        match = re.search(rf"^X\S+\s+{re.escape(net)}\s+vss\s+cparasitic\s+c=(\S+)", top, re.MULTILINE | re.IGNORECASE)
-        if not match:
-            raise NetlistError(f"the macro's top level has no wire estimate on {net}")
-        loads[name] = f"{spice_number(match.group(1)):.6g}"
-    return loads
+    wires = array_wires(netlist_text, list(ARRAY_WIRES.values()))
+    estimates = top_estimates(list(TOP_WIRES.values()))
+    return {**deck_values(ARRAY_WIRES, wires), **deck_values(TOP_WIRES, estimates)}
 
 
 def measure_parameters(folder, header, netlist, vdd, loads):
+    """The model's parameters at this corner, and the timing run's SAE time in the replica mode."""
+    run_ngspice(folder, "dc_replica_trip", filled_deck(TRIP_DECK, header, netlist))
+    _sweep, waves = load_waves(folder / "replica_trip.dat", TRIP_WAVES)
+    v_m = trip_point(waves["rrbl"], waves["det"], vdd)
+    print(f"trip run: the detector trips at RRBL {v_m:.4f} V ({v_m / vdd:.3f} VDD)")
+
     run_ngspice(folder, "tran_model_timing", filled_deck(TIMING_DECK, header, netlist, loads))
     time, waves = load_waves(folder / "model_timing.dat", TIMING_WAVES)
-    t_wl, t_sae = read_timing(time, waves, vdd)
-    print(f"timing run: RWL {t_wl:.4f} ns and SAE {t_sae:.4f} ns after CLK")
+    t_wl, t_rwl, t_sae = read_timing(time, waves, vdd, FIRST_EDGE_NS + REPLICA_READ * CYCLE_NS)
+    print(f"timing run, replica mode: RWL {t_wl:.4f} ns, RRWL {t_rwl:.4f} ns and SAE {t_sae:.4f} ns after CLK")
+    chain_wl, _chain_rwl, t_sae_chain = read_timing(time, waves, vdd, FIRST_EDGE_NS + CHAIN_READ * CYCLE_NS)
+    print(f"timing run, delay-chain mode: RWL {chain_wl:.4f} ns and SAE {t_sae_chain:.4f} ns after CLK")
 
-    column_loads = {name: loads[name] for name in ("c_rbl_wire", "c_ref_wire", "c_rwl_wire")}
+    column_loads = {name: loads[name] for name in COLUMN_LOADS}
     run_ngspice(folder, "tran_model_column", filled_deck(COLUMN_DECK, header, netlist, column_loads))
     time, waves = load_waves(folder / "model_column.dat", COLUMN_WAVES)
     i_read, c_rbl = read_column(time, waves, vdd)
     print(f"column run: read port {i_read:.3f} uA into {c_rbl:.3f} fF")
+    i_replica, c_rrbl = replica_discharge(time, waves, vdd)
+    print(f"column run: {REPLICA_ON_PORTS} replica ports {i_replica:.3f} uA ({i_replica / REPLICA_ON_PORTS:.3f} uA "
+          f"a port) into {c_rrbl:.3f} fF, VDD to {REPLICA_END_SHARE:g} VDD")
     delays = sense_delays(time, waves, vdd)
     for dv, sense, output in delays:
         print(f"sense run: {dv * 1e3:.0f} mV decides in {sense:.4f} ns, Q follows in {output:.4f} ns")
     t0, tau, residual = fit_sense(delays, vdd)
     print(f"sense fit: t_0 {t0:.4f} ns, tau {tau:.4f} ns, worst residual {residual * 1e3:.1f} ps")
     t_q = float(np.mean([output for _dv, _sense, output in delays]))
-    return Parameters(t_wl, t_sae, i_read, c_rbl, t0, tau, vdd, t_q)
+
+    fall = replica_fall_ns(c_rrbl, vdd, v_m, REPLICA_ON_PORTS, i_read)
+    t_det = detector_ns(t_sae, t_rwl, c_rrbl, vdd, v_m, REPLICA_ON_PORTS, i_read)
+    print(f"replica: RRBL reaches V_M {fall:.4f} ns after RRWL, which leaves t_det {t_det:.4f} ns")
+    parameters = Parameters(t_wl, i_read, c_rbl, t0, tau, vdd, t_q, t_rwl, c_rrbl, v_m, t_det, REPLICA_ON_PORTS,
+                            t_sae_chain)
+    return parameters, t_sae
 
 
 def main():
@@ -501,28 +628,50 @@ def main():
 
     try:
         loads = wire_loads(netlist.read_text())
-        parameters = measure_parameters(folder, header, netlist, vdd, loads)
-        figures = run_model(folder, parameters, vdd, access.access_sequence())
+        parameters, t_sae = measure_parameters(folder, header, netlist, vdd, loads)
+        figures = run_model(folder, parameters, vdd, model_sequence())
     except (SimulationError, NetlistError, OSError, ValueError, subprocess.TimeoutExpired) as error:
         print(f"model not built: {error}", file=sys.stderr)
         return 1
 
     for name, value in vars(parameters).items():
         print(f"{name} = {value:.6g}")
-    print(f"read_margin_mv = {figures['model_margin_mv']:.4f}")
-    if figures["model_margin_mv"] <= 0:
-        print(f"model: the input difference at SAE does not cover the offset allowance, so Q is unknown, "
-              f"{figures['model_errors']:.0f} reads failed and no access time is given")
-        return 0
-    if figures["model_errors"] > 0:
-        print(f"model not built: {figures['model_errors']:.0f} reads failed with a positive read margin, "
-              "see model_access.log", file=sys.stderr)
-        return 1
-    print(f"t_access_ns = {figures['model_access_ns']:.4f}")
+    print(f"t_sae_ns = {t_sae:.6g}")
+
+    # the model must give the transistors' SAE time in both modes
+    for measured, suffix in ((t_sae, ""), (parameters.t_sae_chain_ns, "_chain")):
+        if abs(figures[f"model_sae{suffix}_ns"] - measured) > SAE_TOLERANCE_NS:
+            print(f"model not built: its SAE time model_sae{suffix}_ns {figures[f'model_sae{suffix}_ns']:.4f} ns "
+                  f"differs from the timing run's {measured:.4f} ns", file=sys.stderr)
+            return 1
+
+    for suffix, _mode in MODES:
+        print(f"read_margin{suffix}_mv = {figures[f'model_margin{suffix}_mv']:.4f}")
+    timed = {}
+    for suffix, mode in MODES:
+        errors = figures[f"model_errors{suffix}"]
+        if figures[f"model_margin{suffix}_mv"] <= 0:
+            print(f"model: in the {mode} mode the input difference at SAE does not cover the offset allowance, "
+                  f"so Q is unknown, {errors:.0f} reads failed and no access time is given")
+            continue
+        if errors > 0:
+            print(f"model not built: {errors:.0f} reads failed in the {mode} mode with a positive read margin, "
+                  "see model_access.log", file=sys.stderr)
+            return 1
+        if not figures[f"model_access{suffix}_ns"] > 0:
+            print(f"model not built: no read changed Q in the {mode} mode", file=sys.stderr)
+            return 1
+        timed[suffix] = figures[f"model_access{suffix}_ns"]
+        print(f"t_access{suffix}_ns = {timed[suffix]:.4f}")
 
     # compare with the transistors where the agreement is judged
     if corner != "tt":
         print(f"model: the transistor access run is compared at tt only, not at {corner}")
+        return 0
+    # A model that misreads in either mode has already failed a row here, so the transistor run,
+    # minutes long, is left out and the planted slips stay short.
+    if len(timed) < len(MODES):
+        print("model: a mode gave no access time, so the transistor access run is not compared")
         return 0
     try:
         transistor, margin = transistor_access_ns(folder, header, netlist, vdd)
@@ -531,7 +680,7 @@ def main():
         return 1
     print(f"transistor_access_ns = {transistor:.4f}")
     print(f"transistor_margin_mv = {margin:.4f}")
-    print(f"access_error_pct = {access_error_pct(figures['model_access_ns'], transistor):.4f}")
+    print(f"access_error_pct = {access_error_pct(timed[''], transistor):.4f}")
     return 0
 
 

@@ -16,6 +16,7 @@ module sonde_ram_model_random_tb;
     logic en = 1'b0;
     logic we = 1'b0;
     logic sleep = 1'b0;
+    logic tsel = 1'b0;
     logic [3:0] address = '0;
     logic [15:0] data = '0;
     logic [15:0] q;
@@ -24,7 +25,7 @@ module sonde_ram_model_random_tb;
     real vss = 0.0;
 
     sonde_ram_model dut (
-        .CLK(clk), .EN(en), .WE(we), .SLEEP(sleep), .A(address), .D(data), .Q(q),
+        .CLK(clk), .EN(en), .WE(we), .SLEEP(sleep), .TSEL(tsel), .A(address), .D(data), .Q(q),
         .VREF(vref), .VDD(vdd), .VSS(vss)
     );
 
@@ -37,6 +38,8 @@ module sonde_ram_model_random_tb;
     int checked = 0;
     int sleeps = 0;
     int idles = 0;
+    int mode_changes = 0;
+    int chain_reads = 0;
     int errors = 0;
     int choice;
 
@@ -51,6 +54,7 @@ module sonde_ram_model_random_tb;
             address = $random(seed);
             expected = reference[address];
             reads++;
+            if (tsel) chain_reads++;
         end else if (choice < 13) begin
             en = 1'b1;
             we = 1'b1;
@@ -59,9 +63,14 @@ module sonde_ram_model_random_tb;
             reference[address] = data;
             writes++;
         end else if (choice < 15) begin
+            // TSEL may change only here, with EN low
             en = 1'b0;
             we = 1'b0;
             idles++;
+            if ($unsigned($random(seed)) % 4 == 0) begin
+                tsel = ~tsel;
+                mode_changes++;
+            end
         end else begin
             // a sleep cycle, with a write that it must block
             en = 1'b1;
@@ -119,6 +128,8 @@ module sonde_ram_model_random_tb;
         $display("random_writes = %0d", writes);
         $display("random_idle = %0d", idles);
         $display("random_sleep = %0d", sleeps);
+        $display("random_tsel_changes = %0d", mode_changes);
+        $display("random_reads_chain = %0d", chain_reads);
         $display("random_errors = %0d", errors);
         $finish;
     end

@@ -14,17 +14,34 @@ def ramp(time, start_ns, rise_ns, low=0.0, high=VDD):
     return np.clip((time * 1e9 - start_ns) / rise_ns, 0.0, 1.0) * (high - low) + low
 
 
-def test_read_timing_known_edges():
-    time = np.linspace(0, 30e-9, 30001)
-    second = model.FIRST_EDGE_NS + model.CYCLE_NS
-    waves = {
-        "clk": ramp(time, model.FIRST_EDGE_NS, 0.1) - ramp(time, 12.0, 0.1) + ramp(time, second, 0.1),
-        "rwl": ramp(time, second + 1.0, 0.2),
-        "sae": ramp(time, 3.0, 0.1) - ramp(time, 12.5, 0.1) + ramp(time, second + 1.6, 0.1),
-    }
-    t_wl, t_sae = model.read_timing(time, waves, VDD)
-    assert t_wl == pytest.approx(1.05, abs=2e-3)
-    assert t_sae == pytest.approx(1.6, abs=2e-3)
+def timing_waves(time, reads):
+    """Clock, RWL, RRWL and SAE with each read's (t_wl, t_rwl, t_sae) after its clock edge."""
+    waves = {name: np.zeros_like(time) for name in model.TIMING_WAVES}
+    for index, (wordline, replica, sense) in zip((model.REPLICA_READ, model.CHAIN_READ), reads):
+        edge = model.FIRST_EDGE_NS + index * model.CYCLE_NS
+        fall = edge + model.CYCLE_NS / 2
+        waves["clk"] += ramp(time, edge - 0.05, 0.1) - ramp(time, fall, 0.1)
+        waves["rwl"] += ramp(time, edge + wordline - 0.1, 0.2) - ramp(time, fall + 0.5, 0.1)
+        waves["rrwl"] += ramp(time, edge + replica - 0.1, 0.2) - ramp(time, fall + 0.5, 0.1)
+        waves["sae"] += ramp(time, edge + sense - 0.05, 0.1) - ramp(time, fall + 0.6, 0.1)
+    return waves
+
+
+@pytest.mark.parametrize("reads", [((1.0, 1.1, 1.6), (1.2, 1.3, 2.1)), ((1.2, 1.3, 2.1), (1.0, 1.1, 1.6))])
+def test_read_timing_reads_each_edge(reads):
+    time = np.linspace(0, 80e-9, 80001)
+    waves = timing_waves(time, reads)
+    for index, expected in zip((model.REPLICA_READ, model.CHAIN_READ), reads):
+        edge = model.FIRST_EDGE_NS + index * model.CYCLE_NS
+        assert model.read_timing(time, waves, VDD, edge) == pytest.approx(expected, abs=2e-3)
+
+
+def test_read_timing_fails_without_a_replica_wordline():
+    time = np.linspace(0, 80e-9, 8001)
+    waves = timing_waves(time, ((1.0, 1.1, 1.6), (1.2, 1.3, 2.1)))
+    waves["rrwl"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        model.read_timing(time, waves, VDD, model.FIRST_EDGE_NS + model.REPLICA_READ * model.CYCLE_NS)
 
 
 def test_read_column_known_current_and_capacitance():
@@ -46,6 +63,63 @@ def test_read_column_refuses_a_column_that_does_not_discharge():
     waves = {"rwl": ramp(time, 0.9, 0.2), "rbl": np.full_like(time, VDD), "iread": np.zeros_like(time)}
     with pytest.raises(ValueError):
         model.read_column(time, waves, VDD)
+
+
+def replica_waves(time, current, split_v, upper_ff, lower_ff):
+    """RRWL at VDD/2 at 1 ns, then RRBL falling at a constant current on one capacitance above
+    split_v and another below it."""
+    rrwl = ramp(time, 0.9, 0.2)
+    after = np.clip(time - 1e-9, 0.0, None)
+    upper_time = (VDD - split_v) * upper_ff * 1e-15 / current
+    upper = VDD - after * current / (upper_ff * 1e-15)
+    lower = split_v - (after - upper_time) * current / (lower_ff * 1e-15)
+    rrbl = np.clip(np.where(after < upper_time, upper, lower), 0.0, VDD)
+    return {"rrwl": rrwl, "rrbl": rrbl, "ireplica": np.where(time > 1e-9, current, 0.0)}
+
+
+def test_replica_discharge_known_current_and_capacitance():
+    # six ports of 20 uA take 40 fF from VDD to VDD/2 in 0.2 ns
+    time = np.linspace(0, 3e-9, 3001)
+    current, capacitance = model.replica_discharge(time, replica_waves(time, 120e-6, 0.9, 40.0, 40.0), VDD)
+    assert current == pytest.approx(120.0, rel=0.01)
+    assert capacitance == pytest.approx(40.0, rel=0.01)
+
+
+def test_replica_discharge_window_ends_at_half_vdd():
+    # 40 fF over the top 0.3 V and 20 fF below it average to 30 fF from VDD to VDD/2
+    time = np.linspace(0, 3e-9, 6001)
+    _current, capacitance = model.replica_discharge(time, replica_waves(time, 120e-6, 0.9, 40.0, 20.0), VDD)
+    assert capacitance == pytest.approx(30.0, rel=0.01)
+
+
+def test_replica_discharge_refuses_a_missing_current_or_a_stalled_bitline():
+    time = np.linspace(0, 3e-9, 3001)
+    waves = replica_waves(time, 120e-6, 0.9, 40.0, 40.0)
+    waves["ireplica"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        model.replica_discharge(time, waves, VDD)
+    waves = replica_waves(time, 120e-6, 0.9, 40.0, 40.0)
+    waves["rrbl"] = np.maximum(waves["rrbl"], 0.7)
+    with pytest.raises(ValueError):
+        model.replica_discharge(time, waves, VDD)
+
+
+def test_replica_fall_and_detector_delay_known_answers():
+    # 40 fF from 1.2 V to 0.66 V on six ports of 48 uA: 21.6 fC over 288 uA is 75 ps
+    assert model.replica_fall_ns(40.0, VDD, 0.66, 6, 48.0) == pytest.approx(0.075, abs=1e-9)
+    assert model.detector_ns(2.0, 1.6, 40.0, VDD, 0.66, 6, 48.0) == pytest.approx(0.325, abs=1e-9)
+
+    # a detector that has fired with RRBL at VDD leaves SAE alone, even before RRWL
+    assert model.replica_fall_ns(40.0, VDD, VDD, 6, 48.0) == 0.0
+    assert model.detector_ns(1.5, 1.6, 40.0, VDD, VDD, 6, 48.0) == pytest.approx(-0.1, abs=1e-9)
+
+
+@pytest.mark.parametrize("arguments", [
+    (40.0, VDD, 1.3, 6, 48.0), (40.0, VDD, 0.0, 6, 48.0), (40.0, VDD, 0.66, 6, 0.0),
+    (0.0, VDD, 0.66, 6, 48.0), (40.0, VDD, 0.66, 0, 48.0), (float("nan"), VDD, 0.66, 6, 48.0)])
+def test_replica_fall_refuses_impossible_inputs(arguments):
+    with pytest.raises(ValueError):
+        model.replica_fall_ns(*arguments)
 
 
 def sense_waves(time, sense_ns, decide, follow):
@@ -97,20 +171,98 @@ def test_access_error_in_both_orders():
         model.access_error_pct(float("nan"), 2.0)
 
 
-def test_model_figures_read_and_refuse_garbled_logs():
-    log = "model_reads = 5\nmodel_margin_mv = 45.0000\nmodel_access_ns = 2.8100\nmodel_errors = 0\n"
-    figures = model.model_figures(log)
-    assert figures == {"model_reads": 5, "model_margin_mv": 45.0, "model_access_ns": 2.81, "model_errors": 0}
+MODEL_LOG = """model_reads = 5
+model_margin_mv = 45.0000
+model_sae_ns = 2.3585
+model_access_ns = 3.0450
+model_errors = 0
+model_reads_chain = 5
+model_margin_chain_mv = -195.0000
+model_sae_chain_ns = 2.1808
+model_access_chain_ns = 0.0000
+model_errors_chain = 6
+"""
+
+
+def test_model_figures_read_both_modes():
+    figures = model.model_figures(MODEL_LOG)
+    assert figures["model_margin_mv"] == 45.0
+    assert figures["model_margin_chain_mv"] == -195.0
+    assert figures["model_sae_ns"] == 2.3585
+    assert figures["model_sae_chain_ns"] == 2.1808
+    assert figures["model_errors_chain"] == 6
+
+
+@pytest.mark.parametrize("garble", [
+    lambda log: log.replace("model_access_ns = 3.0450", "model_access_ns = 3.0x"),
+    lambda log: log.replace("model_margin_chain_mv = -195.0000\n", ""),
+    lambda log: log + "model_margin_mv = 50.0000\n",
+    lambda log: log.replace("model_reads_chain = 5", "model_reads_chain = 0"),
+    lambda log: log.replace("model_sae_ns = 2.3585", "model_sae_ns = nan"),
+])
+def test_model_figures_refuse_garbled_logs(garble):
     with pytest.raises(SimulationError):
-        model.model_figures(log.replace("model_access_ns = 2.8100", "model_access_ns = 2.8x"))
-    with pytest.raises(SimulationError):
-        model.model_figures(log.replace("model_reads = 5\n", ""))
+        model.model_figures(garble(MODEL_LOG))
+
+
+def test_model_sequence_changes_tsel_in_an_idle_cycle_only():
+    cycles = model.model_sequence()
+    changes = [index for index in range(1, len(cycles)) if cycles[index].tsel != cycles[index - 1].tsel]
+    assert changes and all(cycles[index].operation == "idle" for index in changes)
+    assert not cycles[0].tsel
+    for tsel in (False, True):
+        reads = [cycle.data for cycle in cycles if cycle.operation == "read" and cycle.tsel == tsel]
+        assert 0x0000 in reads and 0xFFFF in reads
 
 
 def test_sequence_file_lines(tmp_path):
     path = tmp_path / "sequence.hex"
-    model.sequence_file(path, [Cycle("idle"), Cycle("write", 5, 0xFFFF), Cycle("read", 10, 0x00A5)])
-    assert path.read_text() == "0 0 0000\n1 5 ffff\n2 a 00a5\n"
+    model.sequence_file(path, [Cycle("idle"), Cycle("write", 5, 0xFFFF), Cycle("idle", tsel=True),
+                               Cycle("read", 10, 0x00A5, tsel=True)])
+    assert path.read_text() == "0 0 0000 0\n1 5 ffff 0\n0 0 0000 1\n2 a 00a5 1\n"
+
+
+def typical(**changes):
+    values = dict(t_wl_ns=1.2, i_read_ua=48.0, c_rbl_ff=40.0, t0_ns=0.26, tau_ns=0.027, v1_v=VDD, t_q_ns=0.08,
+                  t_rwl_ns=1.2, c_rrbl_ff=40.0, v_m_v=0.66, t_det_ns=0.35, k=6, t_sae_chain_ns=1.65)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def test_model_gives_the_replica_equation_and_each_mode_its_own_margin(tmp_path):
+    # replica SAE 1.2 + 0.075 + 0.35 = 1.625 ns; a 1 decides on 120 mV, t_0 + tau ln 10 = 0.3222 ns
+    figures = model.run_model(tmp_path, typical(), VDD, model.model_sequence())
+    assert figures["model_sae_ns"] == pytest.approx(1.625, abs=1e-4)
+    assert figures["model_sae_chain_ns"] == pytest.approx(1.65, abs=1e-4)
+    assert figures["model_access_ns"] == pytest.approx(1.625 + 0.3222 + 0.08, abs=1e-3)
+    assert figures["model_access_chain_ns"] == pytest.approx(1.65 + 0.3222 + 0.08, abs=1e-3)
+    assert figures["model_margin_mv"] == pytest.approx(45.0, abs=0.01)
+    assert figures["model_errors"] == 0 and figures["model_errors_chain"] == 0
+
+
+@pytest.mark.parametrize("failing", ["", "_chain"])
+def test_model_keeps_an_early_sae_in_its_own_mode(tmp_path, failing):
+    # SAE at 1.0 ns, before RWL: a 0 still sits at VDD, 120 mV on the wrong side of VREF
+    early = typical(t_det_ns=1.0 - 1.275) if failing == "" else typical(t_sae_chain_ns=1.0)
+    figures = model.run_model(tmp_path, early, VDD, model.model_sequence())
+    passing = "_chain" if failing == "" else ""
+    assert figures[f"model_margin{failing}_mv"] == pytest.approx(-195.0, abs=0.01)
+    assert figures[f"model_errors{failing}"] > 0
+    assert figures[f"model_margin{passing}_mv"] == pytest.approx(45.0, abs=0.01)
+    assert figures[f"model_errors{passing}"] == 0
+
+
+def test_model_reads_unknown_on_the_edge_that_changes_tsel(tmp_path):
+    cycles = [Cycle("idle"), Cycle("write", 3, 0x1234), Cycle("read", 3, 0x1234),
+              Cycle("read", 3, 0x1234, tsel=True), Cycle("idle", tsel=True), Cycle("read", 3, 0x1234, tsel=True)]
+    figures = model.run_model(tmp_path, typical(), VDD, cycles)
+    log = (tmp_path / "model_access.log").read_text()
+    assert figures["model_errors"] == 0
+    assert "read of word 3 with TSEL 1 gave xxxx" in log
+
+    # the unknown read and the idle cycle that holds its Q; the read after the idle edge is right
+    assert figures["model_errors_chain"] == 2
+    assert log.count("error:") == 2
 
 
 def test_wire_loads_refuse_a_schematic_array():
