@@ -36,6 +36,8 @@ HOLD_SAMPLE = 1
 NOISE_CORNER = "tt"
 NOISE_TEMP_C = 85
 OFFSET_BIN_MV = 2.0
+FALL_NEEDED_MV = 195.0
+FALL_TARGET_MV = 250.0
 
 SIZE_IN = (6.0, 4.0)
 DPI = 100
@@ -177,6 +179,23 @@ def offset_samples(run):
         samples = [printed(folder / "sa_offset" / f"{corner}_sample_{index}" / "command.log", "offset_mv")
                    for index in range(1, sigma.samples + 1)]
         result[corner] = (sigma.value, np.array(samples))
+    return result
+
+
+def sense_falls(run):
+    """Fall of a 0-reading RBL at SAE in mV by corner: the replica bench, the whole macro at 1.08 V
+    in the replica mode at each temperature, and the model in both modes."""
+    folder = spec_folder(run)
+    path = folder / "values.csv"
+    values = read_values(path, {"replica_fall", "access_fall"})
+    result = {}
+    for corner in CORNERS:
+        bench = pick(values, path, "replica_fall", "mV", corner).value
+        macro = {temp: pick(values, path, "access_fall", "mV", corner, temp=temp, vdd=ACCESS_VDD_V).value
+                 for temp in ACCESS_TEMPS_C}
+        log = folder / "model" / corner / "command.log"
+        model = {"replica": printed(log, "rbl_fall_mv"), "chain": printed(log, "rbl_fall_chain_mv")}
+        result[corner] = (bench, macro, model)
     return result
 
 
@@ -348,6 +367,32 @@ def draw_offset(plt, offsets, target):
     save(plt, figure, target, "sa_offset bench, spec/sa_offset/*_sample_*/command.log")
 
 
+def draw_falls(plt, falls, target):
+    figure, axes = plt.subplots(figsize=SIZE_IN)
+    places = np.arange(len(CORNERS))
+    axes.plot(places - 0.15, [falls[corner][0] for corner in CORNERS], "o", color="#1f77b4",
+              label="replica bench, replica mode")
+    for offset, temp, marker in ((-0.05, ACCESS_TEMPS_C[0], "^"), (0.05, ACCESS_TEMPS_C[1], "v")):
+        axes.plot(places + offset, [falls[corner][1][temp] for corner in CORNERS], marker, color="#2ca02c",
+                  label=f"whole macro, replica mode, {temp:g} C")
+    axes.plot(places + 0.15, [falls[corner][2]["replica"] for corner in CORNERS], "x", color="#1f77b4",
+              label="model, replica mode")
+    axes.plot(places + 0.15, [falls[corner][2]["chain"] for corner in CORNERS], "s", color="#d62728",
+              markerfacecolor="none", label="model, delay-chain mode")
+    axes.axhline(FALL_NEEDED_MV, color="black", linestyle="--", linewidth=1, label="needed")
+    axes.axhline(FALL_TARGET_MV, color="black", linestyle=":", linewidth=1, label="design target")
+    axes.set_xticks(places)
+    axes.set_xticklabels(CORNERS)
+    axes.set_xlabel("Corner (at its own supply and temperature, whole macro at 1.08 V)")
+    axes.set_ylabel("Fall of a 0-reading RBL at SAE (mV)")
+    axes.set_title("Read bitline swing when the sense amplifiers fire")
+    largest = max(max(bench, *macro.values(), *model.values()) for bench, macro, model in falls.values())
+    axes.set_ylim(0, max(600.0, 1.3 * largest))
+    axes.grid(alpha=0.3)
+    axes.legend(ncol=2, loc="upper left")
+    save(plt, figure, target, "replica, access and model benches")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run")
     parser.add_argument("run", nargs="?", default=str(ROOT / "build" / "signoff"),
@@ -364,6 +409,7 @@ def main(argv=None):
         offsets = offset_samples(run)
         butterfly = hold_butterfly(run)
         noise = noise_spectra(run)
+        falls = sense_falls(run)
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -375,6 +421,7 @@ def main(argv=None):
     draw_butterfly(plt, butterfly, out / "hold_butterfly.png")
     draw_noise(plt, noise, out / "latch_noise.png")
     draw_offset(plt, offsets, out / "sa_offset.png")
+    draw_falls(plt, falls, out / "sense_fall.png")
     return 0
 
 

@@ -17,7 +17,8 @@ specification = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "
 plots = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(plots)
 
-PLOTS = ["access_temperature.png", "retention_supply.png", "hold_butterfly.png", "latch_noise.png", "sa_offset.png"]
+PLOTS = ["access_temperature.png", "retention_supply.png", "hold_butterfly.png", "latch_noise.png", "sa_offset.png",
+         "sense_fall.png"]
 
 
 @pytest.fixture
@@ -70,6 +71,16 @@ def test_offset_samples_read_exactly(run):
     assert list(offsets["fs"][1]) == [0.5, -0.5]
 
 
+def test_sense_falls_read_exactly(run):
+    print("fall at SAE from the replica bench, the whole macro and the model logs")
+    falls = plots.sense_falls(run)
+    bench, macro, model = falls["sf"]
+    assert bench == 362.6
+    assert macro == {-40.0: 350.5, 85.0: 390.0}
+    assert model == {"replica": 360.0, "chain": 330.0}
+    assert falls["ss"][2]["chain"] == 290.5
+
+
 def test_known_squares_both_orders():
     print("piecewise-linear butterfly, squares of 240 and 300 mV, inverters in both orders")
     x = sweep()
@@ -105,6 +116,7 @@ def test_noise_spectra_of_run(run):
 @pytest.mark.parametrize("missing", [
     "sonde_ram/spec/values.csv",
     "sonde_ram/spec/sa_offset/ff_sample_2/command.log",
+    "sonde_ram/spec/model/sf/command.log",
     "sonde_ram/spec/hold_snm/tt_temp_85_varray_0.6_sample_1/hold_snm_forced_qb.txt",
     "sonde_ram/spec/latch_noise/tt_temp_85_varray_0.6/latch_noise_input_vdda_psd.txt",
 ])
