@@ -42,6 +42,7 @@ generated:
 	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
 	$(PYTHON) -m sonde.model timing-deck > benches/tran_model_timing.sp
 	$(PYTHON) -m sonde.model column-deck > benches/tran_model_column.sp
+	$(PYTHON) -m sonde.model access-stimulus > benches/model_access_stimulus.sp
 	$(PYTHON) -m sonde.replica read-deck > benches/tran_replica.sp
 	$(PYTHON) -m sonde.replica trip-deck > benches/dc_replica_trip.sp
 	$(PYTHON) -m sonde.replica cap-deck > benches/ac_replica_cap.sp

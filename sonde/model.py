@@ -15,7 +15,7 @@ from sonde import access
 from sonde.latch_noise import SimulationError, filled_deck, run_ngspice
 from sonde.replica import REPLICA_ON_PORTS, TRIP_DECK, TRIP_WAVES, replica_column, trip_point
 from sonde.sa_offset import NetlistError
-from sonde.sequence import BITS, WORDS, Cycle, crossing_ns, load_waves
+from sonde.sequence import BITS, WORDS, Cycle, crossing_ns, load_waves, stimulus, stop_ns
 from sonde.wires import array_wires, deck_values, top_estimates
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,23 +27,16 @@ MODEL = ROOT / "rtl" / "sonde_ram_model.sv"
 ACCESS_BENCH = ROOT / "tb" / "sonde_ram_model_access_tb.sv"
 TOP_NETLIST = CELLS / "sonde_ram.sp"
 ACCESS_DECK = BENCHES / "tran_access.sp"
+ACCESS_STIMULUS = BENCHES / "model_access_stimulus.sp"
 
-# Cycles of the timing run as (EN, row, TSEL). The first read sets the registers, the second is
-# timed in the replica mode, TSEL changes in the idle cycle, and the last read is timed on the
-# delay chain. Rows 5 and 10 alternate, so every address bit changes at each timed edge.
+# The timing run starts from an operating point after a read of FIRST_ROW, with CLK low and the
+# address inputs already at TIMED_ROW. Rows 5 and 10 differ in every address bit, so each bit
+# changes at the one timed edge. The run is made once in each SAE mode and ends about 2.5 ns
+# after SAE at ss.
 FIRST_ROW = 5
 TIMED_ROW = 10
-TIMING_CYCLES = (
-    (True, FIRST_ROW, False),
-    (True, TIMED_ROW, False),
-    (False, FIRST_ROW, True),
-    (True, TIMED_ROW, True),
-)
-REPLICA_READ = 1
-CHAIN_READ = 3
-FIRST_EDGE_NS = 2.0
-CYCLE_NS = 20.0
-INPUT_DELAY_NS = 2.0
+TIMED_EDGE_NS = 1.0
+TIMING_STOP_NS = 6.0
 EDGE_NS = 0.1
 
 # RBL is timed from RWL at VDD/2 until it has fallen this far
@@ -56,8 +49,11 @@ REPLICA_END_SHARE = 0.5
 
 # sense amplifier input differences, RBL below REF (a 0) or above it (a 1 at the precharge level)
 SENSE_POINTS = (("small", 0.04, False), ("mid", 0.12, True), ("large", 0.36, False))
-SENSE_DELAY_NS = 1.5
 REFERENCE_DROP_V = 0.12
+
+# precharge release and SAE of the column run
+FIRST_EDGE_NS = 2.0
+SENSE_DELAY_NS = 1.5
 
 # the model's SAE time must reproduce the timing run's within this
 SAE_TOLERANCE_NS = 1e-3
@@ -140,32 +136,29 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time}n {level}" for time, level in points) + ")"
 
 
-def step_points(changes, initial):
-    """PWL points of a level that starts at initial and takes each (time_ns, level) with an edge."""
-    points = [(0, initial)]
-    for time, level in changes:
-        points += [(time, points[-1][1]), (round(time + EDGE_NS, 3), level)]
-    return points
-
-
 def timing_sources():
-    """Clock and the EN, TSEL and address sources of the timing run's cycles."""
-    level = {False: "0", True: "{vdd}"}
-    clock = [(0, 0)]
-    for index in range(len(TIMING_CYCLES)):
-        edge = FIRST_EDGE_NS + index * CYCLE_NS
-        clock += [(edge, 0), (round(edge + EDGE_NS, 3), "{vdd}"), (edge + CYCLE_NS / 2, "{vdd}"),
-                  (round(edge + CYCLE_NS / 2 + EDGE_NS, 3), 0)]
-    lines = [f"VCLK clk_source 0 {pwl(clock)}"]
-
-    # each cycle's inputs change during the cycle before
-    inputs = {"en": [cycle[0] for cycle in TIMING_CYCLES], "tsel": [cycle[2] for cycle in TIMING_CYCLES]}
-    inputs.update({f"a{bit}": [bool(cycle[1] >> bit & 1) for cycle in TIMING_CYCLES] for bit in range(4)})
-    for name, levels in inputs.items():
-        changes = [(FIRST_EDGE_NS + (index - 1) * CYCLE_NS + INPUT_DELAY_NS, level[levels[index]])
-                   for index in range(1, len(levels)) if levels[index] != levels[index - 1]]
-        lines.append(f"V{name.upper()} {name}_source 0 {pwl(step_points(changes, level[levels[0]]))}")
+    """One rising clock edge, and EN, TSEL and the address of the timed row held from the start."""
+    level = lambda high: "{vdd}" if high else "0"
+    clock = [(0, 0), (TIMED_EDGE_NS, 0), (round(TIMED_EDGE_NS + EDGE_NS, 3), "{vdd}")]
+    lines = [f"VCLK clk_source 0 {pwl(clock)}", "VEN en_source 0 {vdd}", "VTSEL tsel_source 0 {chain*vdd}"]
+    lines += [f"VA{bit} a{bit}_source 0 {level(TIMED_ROW >> bit & 1)}" for bit in range(4)]
     return lines
+
+
+def register_states():
+    """.ic lines that leave the control block's registers after a read of FIRST_ROW.
+
+    The slave latch of sg13g2_dfrbp_1 holds Q on net5 and its complement on net2. Both nodes are
+    set, since the operating point at ss then took 220 Newton iterations against 340 with the low
+    node held alone. TSEL follows the mode parameter.
+    """
+    levels = {"en": "{vdd}", "we": "0", "sleep": "0"}
+    levels.update({f"a{bit}": "{vdd}" if FIRST_ROW >> bit & 1 else "0" for bit in range(4)})
+    levels.update({f"d{bit}": "0" for bit in range(BITS)})
+    levels["tsel"] = "{chain*vdd}"
+    complement = {"{vdd}": "0", "0": "{vdd}", "{chain*vdd}": "{vdd-chain*vdd}"}
+    return [f".ic v(xcontrol.xf{name}.net5)={level} v(xcontrol.xf{name}.net2)={complement[level]}"
+            for name, level in levels.items()]
 
 
 def timing_deck():
@@ -178,11 +171,13 @@ def timing_deck():
     lines += [f".param {name}=4f" for name in list(ARRAY_WIRES) + list(TOP_WIRES)]
     lines += [
         "",
+        "* SAE source, 0 for the replica and 1 for the delay chain, set by the model bench",
+        ".param chain=0",
+        "",
         "* supplies, the macro apart from the bench drivers",
         *SUPPLIES,
         "",
-        f"* reads of rows {FIRST_ROW} and {TIMED_ROW} in the replica mode, TSEL high in an idle cycle,",
-        f"* and a read of row {TIMED_ROW} on the delay chain",
+        f"* read of row {TIMED_ROW} at the one clock edge",
         *timing_sources(),
         "VWE we_source 0 0",
         "VSLEEP sleep_source 0 0",
@@ -251,12 +246,14 @@ def timing_deck():
     lines.append(".ic " + " ".join(
         f"v(q{TIMED_ROW}_{column})={'{vdd}' if column % 2 else 0} v(qb{TIMED_ROW}_{column})={0 if column % 2 else '{vdd}'}"
         for column in range(BITS)))
-    stop = FIRST_EDGE_NS + CHAIN_READ * CYCLE_NS + CYCLE_NS / 2 - 2
+    lines += ["", f"* registers after a read of row {FIRST_ROW}, slave latch nodes", *register_states()]
+    lines += ["", f"* output latches after the read of row {FIRST_ROW}, which has no cells and reads 1"]
+    lines += [f".ic v(xsa{column}.qb)=0" for column in range(BITS)]
     saves = f"v(clk) v(rwl{TIMED_ROW}) v(rrwl) v(sae)"
     lines += [
         "",
         ".option trtol=1 method=trap klu",
-        f".tran 20p {stop}n 0 0.5n",
+        f".tran 20p {TIMING_STOP_NS}n 0 0.5n",
         "",
         ".control",
         f"save {saves}",
@@ -384,11 +381,11 @@ def column_deck():
 
 # ---------------------------------------------------------------- measurements
 
-def read_timing(time, waves, vdd, edge_ns):
-    """t_wl, t_rwl and t_sae of the read at the clock edge near edge_ns, each from CLK at VDD/2."""
+def read_timing(time, waves, vdd):
+    """t_wl, t_rwl and t_sae of the run's read, each from CLK at VDD/2."""
     half = vdd / 2
-    stop = edge_ns + CYCLE_NS / 2
-    clock = crossing_ns(time, waves["clk"], half, edge_ns - 1.0, stop, rising=True)
+    stop = time[-1] * 1e9
+    clock = crossing_ns(time, waves["clk"], half, time[0] * 1e9, stop, rising=True)
     wordline = crossing_ns(time, waves["rwl"], half, clock, stop, rising=True)
     replica = crossing_ns(time, waves["rrwl"], half, clock, stop, rising=True)
     sense = crossing_ns(time, waves["sae"], half, clock, stop, rising=True)
@@ -478,10 +475,16 @@ def access_error_pct(model_ns, transistor_ns):
 
 # ---------------------------------------------------------------- model run
 
+def access_cycles():
+    """An idle cycle, writes of both data to rows 5 and 10, then reads of 1 after 0 and of 0 after 1
+    on every bit in the replica mode. Both the model and the transistors time these cycles."""
+    return access.modes_sequence()[:6]
+
+
 def model_sequence():
-    """The access sequence in the replica mode, then again on the delay chain after TSEL rises
-    in an idle cycle."""
-    replica = access.access_sequence()
+    """The access cycles in the replica mode, then again on the delay chain after TSEL rises in
+    an idle cycle."""
+    replica = access_cycles()
     return [*replica, Cycle("idle", tsel=True), *(replace(cycle, tsel=True) for cycle in replica)]
 
 
@@ -542,24 +545,42 @@ def macro_text():
     return "\n".join(lines[1:])
 
 
-def access_deck_text(header, netlist):
-    lines = ACCESS_DECK.read_text().splitlines()
+def access_deck_text(header, netlist, deck_text=None):
+    """The access deck with the model's stimulus and a stop time for the access cycles."""
+    lines = (deck_text if deck_text is not None else ACCESS_DECK.read_text()).splitlines()
     body = []
+    stimuli = 0
+    runs = 0
     for line in lines[1:]:
+        words = line.split()
         if line.lower().startswith(".include"):
             name = line.split(None, 1)[1].strip().strip('"')
             if name.endswith("sonde_ram.sp"):
                 body.append(macro_text())
+            elif Path(name).name == "access_stimulus.sp":
+                body.append(f'.include "{ACCESS_STIMULUS}"')
+                stimuli += 1
             else:
                 body.append(f'.include "{(ACCESS_DECK.parent / name).resolve()}"')
+        elif words and words[0].lower() == ".tran":
+            if len(words) < 3:
+                raise SimulationError(f"{ACCESS_DECK.name}: cannot read its run line: {line}")
+            words[2] = f"{stop_ns(access_cycles()):g}n"
+            body.append(" ".join(words))
+            runs += 1
         else:
             body.append(line)
+
+    # check that the deck takes the model's cycles and stops when they end
+    if stimuli != 1 or runs != 1:
+        raise SimulationError(f"{ACCESS_DECK.name}: found {stimuli} stimulus includes and {runs} .tran lines, "
+                              "expected one of each")
     return "\n".join([lines[0], f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
 
 
 def transistor_access_ns(folder, header, netlist, vdd):
     run_ngspice(folder, "tran_access", access_deck_text(header, netlist))
-    cycles = access.access_sequence()
+    cycles = access_cycles()
     time, waves = load_waves(folder / access.WAVE_FILE, access.WAVE_NAMES)
     reads = sum(cycle.operation == "read" for cycle in cycles)
     correct = access.bits_ok(time, waves, cycles, vdd)
@@ -584,11 +605,19 @@ def measure_parameters(folder, header, netlist, vdd, loads):
     v_m = trip_point(waves["rrbl"], waves["det"], vdd)
     print(f"trip run: the detector trips at RRBL {v_m:.4f} V ({v_m / vdd:.3f} VDD)")
 
-    run_ngspice(folder, "tran_model_timing", filled_deck(TIMING_DECK, header, netlist, loads))
-    time, waves = load_waves(folder / "model_timing.dat", TIMING_WAVES)
-    t_wl, t_rwl, t_sae = read_timing(time, waves, vdd, FIRST_EDGE_NS + REPLICA_READ * CYCLE_NS)
+    timings = {}
+    for chain, (suffix, _mode) in enumerate(MODES):
+        run_ngspice(folder, f"tran_model_timing{suffix}",
+                    filled_deck(TIMING_DECK, header, netlist, {**loads, "chain": chain}))
+
+        # keep each mode's waves, since both runs write the same file
+        waves_file = folder / f"model_timing{suffix or '_replica'}.dat"
+        (folder / "model_timing.dat").replace(waves_file)
+        time, waves = load_waves(waves_file, TIMING_WAVES)
+        timings[suffix] = read_timing(time, waves, vdd)
+    t_wl, t_rwl, t_sae = timings[""]
     print(f"timing run, replica mode: RWL {t_wl:.4f} ns, RRWL {t_rwl:.4f} ns and SAE {t_sae:.4f} ns after CLK")
-    chain_wl, _chain_rwl, t_sae_chain = read_timing(time, waves, vdd, FIRST_EDGE_NS + CHAIN_READ * CYCLE_NS)
+    chain_wl, _chain_rwl, t_sae_chain = timings["_chain"]
     print(f"timing run, delay-chain mode: RWL {chain_wl:.4f} ns and SAE {t_sae_chain:.4f} ns after CLK")
 
     column_loads = {name: loads[name] for name in COLUMN_LOADS}
@@ -690,5 +719,8 @@ if __name__ == "__main__":
         sys.exit(0)
     if sys.argv[1:] == ["column-deck"]:
         sys.stdout.write(column_deck())
+        sys.exit(0)
+    if sys.argv[1:] == ["access-stimulus"]:
+        sys.stdout.write(stimulus(access_cycles(), "sonde/model.py access-stimulus"))
         sys.exit(0)
     sys.exit(main())

@@ -13,6 +13,7 @@ GENERATED = [
     ("sonde.pattern", "stimulus", "benches/pattern_stimulus.sp"),
     ("sonde.access", "stimulus", "benches/access_stimulus.sp"),
     ("sonde.access", "modes-stimulus", "benches/access_modes_stimulus.sp"),
+    ("sonde.model", "access-stimulus", "benches/model_access_stimulus.sp"),
     ("sonde.replica", "read-deck", "benches/tran_replica.sp"),
     ("sonde.replica", "trip-deck", "benches/dc_replica_trip.sp"),
     ("sonde.replica", "cap-deck", "benches/ac_replica_cap.sp"),

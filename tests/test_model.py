@@ -1,11 +1,13 @@
 import math
+from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sonde import model
+from sonde import access, model
 from sonde.latch_noise import SimulationError
-from sonde.sequence import Cycle
+from sonde.sequence import Cycle, stimulus
 
 VDD = 1.2
 
@@ -14,34 +16,95 @@ def ramp(time, start_ns, rise_ns, low=0.0, high=VDD):
     return np.clip((time * 1e9 - start_ns) / rise_ns, 0.0, 1.0) * (high - low) + low
 
 
-def timing_waves(time, reads):
-    """Clock, RWL, RRWL and SAE with each read's (t_wl, t_rwl, t_sae) after its clock edge."""
-    waves = {name: np.zeros_like(time) for name in model.TIMING_WAVES}
-    for index, (wordline, replica, sense) in zip((model.REPLICA_READ, model.CHAIN_READ), reads):
-        edge = model.FIRST_EDGE_NS + index * model.CYCLE_NS
-        fall = edge + model.CYCLE_NS / 2
-        waves["clk"] += ramp(time, edge - 0.05, 0.1) - ramp(time, fall, 0.1)
-        waves["rwl"] += ramp(time, edge + wordline - 0.1, 0.2) - ramp(time, fall + 0.5, 0.1)
-        waves["rrwl"] += ramp(time, edge + replica - 0.1, 0.2) - ramp(time, fall + 0.5, 0.1)
-        waves["sae"] += ramp(time, edge + sense - 0.05, 0.1) - ramp(time, fall + 0.6, 0.1)
-    return waves
+def timing_waves(time, delays):
+    """Clock, RWL, RRWL and SAE with (t_wl, t_rwl, t_sae) after the one clock edge."""
+    edge = model.TIMED_EDGE_NS
+    wordline, replica, sense = delays
+    return {
+        "clk": ramp(time, edge, model.EDGE_NS),
+        "rwl": ramp(time, edge + model.EDGE_NS / 2 + wordline - 0.1, 0.2),
+        "rrwl": ramp(time, edge + model.EDGE_NS / 2 + replica - 0.1, 0.2),
+        "sae": ramp(time, edge + model.EDGE_NS / 2 + sense - 0.05, 0.1),
+    }
 
 
-@pytest.mark.parametrize("reads", [((1.0, 1.1, 1.6), (1.2, 1.3, 2.1)), ((1.2, 1.3, 2.1), (1.0, 1.1, 1.6))])
-def test_read_timing_reads_each_edge(reads):
-    time = np.linspace(0, 80e-9, 80001)
-    waves = timing_waves(time, reads)
-    for index, expected in zip((model.REPLICA_READ, model.CHAIN_READ), reads):
-        edge = model.FIRST_EDGE_NS + index * model.CYCLE_NS
-        assert model.read_timing(time, waves, VDD, edge) == pytest.approx(expected, abs=2e-3)
+@pytest.mark.parametrize("delays", [(1.0, 1.1, 1.6), (1.7, 1.72, 2.4), (1.2, 1.1, 1.0)])
+def test_read_timing_known_delays(delays):
+    time = np.linspace(0, model.TIMING_STOP_NS * 1e-9, 6001)
+    assert model.read_timing(time, timing_waves(time, delays), VDD) == pytest.approx(delays, abs=2e-3)
 
 
-def test_read_timing_fails_without_a_replica_wordline():
-    time = np.linspace(0, 80e-9, 8001)
-    waves = timing_waves(time, ((1.0, 1.1, 1.6), (1.2, 1.3, 2.1)))
-    waves["rrwl"] = np.zeros_like(time)
+@pytest.mark.parametrize("missing", ["clk", "rrwl", "sae"])
+def test_read_timing_fails_without_an_edge(missing):
+    time = np.linspace(0, model.TIMING_STOP_NS * 1e-9, 6001)
+    waves = timing_waves(time, (1.0, 1.1, 1.6))
+    waves[missing] = np.zeros_like(time)
     with pytest.raises(ValueError):
-        model.read_timing(time, waves, VDD, model.FIRST_EDGE_NS + model.REPLICA_READ * model.CYCLE_NS)
+        model.read_timing(time, waves, VDD)
+
+
+def test_read_timing_fails_when_the_run_ends_before_sae():
+    time = np.linspace(0, 3e-9, 3001)
+    with pytest.raises(ValueError):
+        model.read_timing(time, timing_waves(time, (1.0, 1.1, 2.5)), VDD)
+
+
+def ic_levels(lines):
+    """Node voltages of .ic lines, as written."""
+    levels = {}
+    for line in lines:
+        assert line.startswith(".ic ")
+        for item in line.split()[1:]:
+            node, level = item.split("=", 1)
+            assert node not in levels
+            levels[node] = level
+    return levels
+
+
+def test_register_states_hold_a_read_of_the_first_row():
+    levels = ic_levels(model.register_states())
+    registers = ["en", "we", "sleep", "tsel"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
+    assert len(levels) == 2 * len(registers)
+    expected = {"en": "{vdd}", "we": "0", "sleep": "0", "a0": "{vdd}", "a1": "0", "a2": "{vdd}", "a3": "0"}
+    expected.update({f"d{bit}": "0" for bit in range(16)})
+    for name, level in expected.items():
+        assert levels[f"v(xcontrol.xf{name}.net5)"] == level
+        assert levels[f"v(xcontrol.xf{name}.net2)"] == {"{vdd}": "0", "0": "{vdd}"}[level]
+    assert levels["v(xcontrol.xftsel.net5)"] == "{chain*vdd}"
+    assert levels["v(xcontrol.xftsel.net2)"] == "{vdd-chain*vdd}"
+
+
+def test_first_and_timed_rows_differ_in_every_address_bit():
+    assert model.FIRST_ROW ^ model.TIMED_ROW == 0b1111
+
+
+def source_value(deck, name):
+    found = [line.split(None, 3)[3] for line in deck.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, name
+    return found[0]
+
+
+def test_timing_deck_makes_one_timed_read_in_the_mode_of_its_parameter():
+    deck = model.timing_deck()
+    assert deck.count("\n.param chain=0\n") == 1
+    assert source_value(deck, "VCLK") == "PWL(0n 0 1.0n 0 1.1n {vdd})"
+    assert source_value(deck, "VEN") == "{vdd}"
+    assert source_value(deck, "VWE") == "0"
+    assert source_value(deck, "VSLEEP") == "0"
+    assert source_value(deck, "VTSEL") == "{chain*vdd}"
+    assert [source_value(deck, f"VA{bit}") for bit in range(4)] == ["0", "{vdd}", "0", "{vdd}"]
+    assert "\n.option trtol=1 method=trap klu\n" in deck
+    assert f"\n.tran 20p {model.TIMING_STOP_NS}n 0 0.5n\n" in deck
+    assert "\n".join(model.register_states()) in deck
+    for column in range(16):
+        assert f"\n.ic v(xsa{column}.qb)=0\n" in deck
+
+
+@pytest.mark.parametrize("chain", [0, 1])
+def test_timing_deck_takes_the_mode_from_the_bench(chain):
+    deck = model.filled_deck(model.TIMING_DECK, "header.spice", "cells.spice", {"chain": chain})
+    assert deck.count(".param chain=") == 1
+    assert f"\n.param chain={chain}\n" in deck
 
 
 def test_read_column_known_current_and_capacitance():
@@ -215,6 +278,25 @@ def test_model_sequence_changes_tsel_in_an_idle_cycle_only():
         assert 0x0000 in reads and 0xFFFF in reads
 
 
+def test_access_cycles_time_both_changes_on_every_bit():
+    cycles = model.access_cycles()
+    assert cycles == access.modes_sequence()[:6]
+    assert not any(cycle.tsel for cycle in cycles)
+    rises = falls = 0
+    for _index, cycle, previous in access.timed_reads(cycles):
+        rises |= cycle.data & ~previous.data
+        falls |= previous.data & ~cycle.data
+    assert rises == 0xFFFF and falls == 0xFFFF
+
+
+def test_model_sequence_repeats_the_access_cycles_on_the_delay_chain():
+    replica = model.access_cycles()
+    cycles = model.model_sequence()
+    assert cycles[:len(replica)] == replica
+    assert cycles[len(replica)] == Cycle("idle", tsel=True)
+    assert cycles[len(replica) + 1:] == [replace(cycle, tsel=True) for cycle in replica]
+
+
 def test_sequence_file_lines(tmp_path):
     path = tmp_path / "sequence.hex"
     model.sequence_file(path, [Cycle("idle"), Cycle("write", 5, 0xFFFF), Cycle("idle", tsel=True),
@@ -274,6 +356,33 @@ def test_wire_loads_refuse_a_schematic_array():
 def test_generated_decks_match_their_generator():
     assert model.TIMING_DECK.read_text() == model.timing_deck()
     assert model.COLUMN_DECK.read_text() == model.column_deck()
+    assert model.ACCESS_STIMULUS.read_text() == stimulus(model.access_cycles(), "sonde/model.py access-stimulus")
+
+
+def test_access_deck_runs_the_access_cycles():
+    deck = model.access_deck_text(Path("/corner/header.spice"), Path("/corner/cells.spice"))
+    lines = deck.splitlines()
+    assert lines[0] == model.ACCESS_DECK.read_text().splitlines()[0]
+    assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
+    assert f'.include "{model.ACCESS_STIMULUS}"' in lines
+    assert not any(line.startswith(".include") and line.endswith('/access_stimulus.sp"') for line in lines)
+    assert f'.include "{model.BENCHES / "initial_state.sp"}"' in lines
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 20p 130n 0 0.5n"]
+    assert ".subckt sonde_ram" in deck.lower()
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace(".include access_stimulus.sp\n", ""),
+    lambda text: text.replace(".include access_stimulus.sp\n", ".include access_stimulus.sp\n" * 2),
+    lambda text: text.replace(".tran 20p 230n 0 0.5n\n", ""),
+    lambda text: text.replace(".tran 20p 230n 0 0.5n\n", ".tran 20p 230n 0 0.5n\n" * 2),
+    lambda text: text.replace(".tran 20p 230n 0 0.5n\n", ".tran 20p\n"),
+])
+def test_access_deck_refuses_a_deck_it_cannot_set(garble):
+    text = model.ACCESS_DECK.read_text()
+    assert ".include access_stimulus.sp\n" in text and ".tran 20p 230n 0 0.5n\n" in text
+    with pytest.raises(SimulationError):
+        model.access_deck_text(Path("header.spice"), Path("cells.spice"), garble(text))
 
 
 RC_DECK = """* rc test deck
