@@ -598,6 +598,21 @@ def wire_loads(netlist_text):
     return {**deck_values(ARRAY_WIRES, wires), **deck_values(TOP_WIRES, estimates)}
 
 
+def timing_runs(folder, header, netlist, vdd, loads):
+    """(t_wl, t_rwl, t_sae) of the timing run in each mode, keyed by the mode's figure suffix."""
+    timings = {}
+    for chain, (suffix, _mode) in enumerate(MODES):
+        run_ngspice(folder, f"tran_model_timing{suffix}",
+                    filled_deck(TIMING_DECK, header, netlist, {**loads, "chain": chain}))
+
+        # move each mode's waves aside, so a run that writes none cannot pass the other's
+        waves_file = folder / f"model_timing{suffix or '_replica'}.dat"
+        (folder / "model_timing.dat").replace(waves_file)
+        time, waves = load_waves(waves_file, TIMING_WAVES)
+        timings[suffix] = read_timing(time, waves, vdd)
+    return timings
+
+
 def measure_parameters(folder, header, netlist, vdd, loads):
     """The model's parameters at this corner, and the timing run's SAE time in the replica mode."""
     run_ngspice(folder, "dc_replica_trip", filled_deck(TRIP_DECK, header, netlist))
@@ -605,16 +620,7 @@ def measure_parameters(folder, header, netlist, vdd, loads):
     v_m = trip_point(waves["rrbl"], waves["det"], vdd)
     print(f"trip run: the detector trips at RRBL {v_m:.4f} V ({v_m / vdd:.3f} VDD)")
 
-    timings = {}
-    for chain, (suffix, _mode) in enumerate(MODES):
-        run_ngspice(folder, f"tran_model_timing{suffix}",
-                    filled_deck(TIMING_DECK, header, netlist, {**loads, "chain": chain}))
-
-        # keep each mode's waves, since both runs write the same file
-        waves_file = folder / f"model_timing{suffix or '_replica'}.dat"
-        (folder / "model_timing.dat").replace(waves_file)
-        time, waves = load_waves(waves_file, TIMING_WAVES)
-        timings[suffix] = read_timing(time, waves, vdd)
+    timings = timing_runs(folder, header, netlist, vdd, loads)
     t_wl, t_rwl, t_sae = timings[""]
     print(f"timing run, replica mode: RWL {t_wl:.4f} ns, RRWL {t_rwl:.4f} ns and SAE {t_sae:.4f} ns after CLK")
     chain_wl, _chain_rwl, t_sae_chain = timings["_chain"]

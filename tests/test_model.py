@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -47,6 +48,38 @@ def test_read_timing_fails_when_the_run_ends_before_sae():
     time = np.linspace(0, 3e-9, 3001)
     with pytest.raises(ValueError):
         model.read_timing(time, timing_waves(time, (1.0, 1.1, 2.5)), VDD)
+
+
+def fake_timing_runs(delays):
+    """A stand-in for ngspice that writes the timing waves of each mode's run, or none where
+    delays has no entry for the deck's mode."""
+    def run(folder, name, text):
+        chain = int(re.search(r"^\.param chain=(\d)$", text, re.MULTILINE).group(1))
+        if chain not in delays:
+            return ""
+        time = np.linspace(0, model.TIMING_STOP_NS * 1e-9, 6001)
+        waves = timing_waves(time, delays[chain])
+        columns = [column for wave in model.TIMING_WAVES for column in (time, waves[wave])]
+        np.savetxt(folder / "model_timing.dat", np.column_stack(columns))
+        return ""
+    return run
+
+
+@pytest.mark.parametrize("delays", [{0: (1.2, 1.23, 1.61), 1: (1.22, 1.23, 1.70)},
+                                    {0: (1.22, 1.23, 1.70), 1: (1.2, 1.23, 1.61)}])
+def test_timing_runs_keep_each_mode_apart(tmp_path, monkeypatch, delays):
+    monkeypatch.setattr(model, "run_ngspice", fake_timing_runs(delays))
+    timings = model.timing_runs(tmp_path, "header.spice", "cells.spice", VDD, {})
+    assert timings[""] == pytest.approx(delays[0], abs=2e-3)
+    assert timings["_chain"] == pytest.approx(delays[1], abs=2e-3)
+    assert (tmp_path / "model_timing_replica.dat").is_file() and (tmp_path / "model_timing_chain.dat").is_file()
+
+
+@pytest.mark.parametrize("written", [0, 1])
+def test_timing_runs_fail_when_a_run_writes_no_waves(tmp_path, monkeypatch, written):
+    monkeypatch.setattr(model, "run_ngspice", fake_timing_runs({written: (1.2, 1.23, 1.61)}))
+    with pytest.raises(OSError):
+        model.timing_runs(tmp_path, "header.spice", "cells.spice", VDD, {})
 
 
 def ic_levels(lines):
