@@ -438,6 +438,14 @@ def detector_ns(t_sae, t_rwl, c_rrbl_ff, vdd, v_m, ports, i_read_ua):
     return t_sae - t_rwl - replica_fall_ns(c_rrbl_ff, vdd, v_m, ports, i_read_ua)
 
 
+def bitline_fall_mv(t_sae, t_wl, i_read_ua, c_rbl_ff, vdd):
+    """Fall of a 0-reading RBL at SAE by the model's discharge equation (uA ns / fF is V)."""
+    values = (t_sae, t_wl, i_read_ua, c_rbl_ff, vdd)
+    if not all(math.isfinite(value) for value in values) or i_read_ua <= 0 or c_rbl_ff <= 0 or vdd <= 0:
+        raise ValueError(f"the bitline fall needs finite times and a positive I_read, C_RBL and VDD, got {values}")
+    return 1e3 * min(vdd, max(0.0, i_read_ua * (t_sae - t_wl) / c_rbl_ff))
+
+
 def sense_delays(time, waves, vdd):
     """For each input difference, (dv, SAE to set node, set node to Q), in V and ns."""
     end_ns = time[-1] * 1e9
@@ -682,6 +690,9 @@ def main():
 
     for suffix, _mode in MODES:
         print(f"read_margin{suffix}_mv = {figures[f'model_margin{suffix}_mv']:.4f}")
+    for sense, suffix in ((t_sae, ""), (parameters.t_sae_chain_ns, "_chain")):
+        fall = bitline_fall_mv(sense, parameters.t_wl_ns, parameters.i_read_ua, parameters.c_rbl_ff, vdd)
+        print(f"rbl_fall{suffix}_mv = {fall:.4f}")
     timed = {}
     for suffix, mode in MODES:
         errors = figures[f"model_errors{suffix}"]

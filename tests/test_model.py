@@ -436,3 +436,17 @@ def test_ngspice_run_refuses_an_initial_condition_on_a_missing_node(tmp_path):
     model.run_ngspice(tmp_path, "rc_good", RC_DECK.format(ic=".ic v(b)=0"))
     with pytest.raises(SimulationError, match="non-existent"):
         model.run_ngspice(tmp_path, "rc_missing", RC_DECK.format(ic=".ic v(nosuch)=0 v(b)=0"))
+
+
+@pytest.mark.parametrize("t_sae, fall", [(1.5, 250.0), (2.0, 500.0), (0.9, 0.0), (9.0, VDD * 1e3)])
+def test_bitline_fall_by_the_discharge_equation(t_sae, fall):
+    print(f"20 uA into 40 fF from RWL at 1 ns, SAE at {t_sae} ns: {fall} mV, clipped at 0 and VDD")
+    assert model.bitline_fall_mv(t_sae, 1.0, 20.0, 40.0, VDD) == pytest.approx(fall)
+
+
+def test_bitline_fall_refuses_a_garbled_parameter():
+    print("a NaN SAE time or a zero C_RBL raises")
+    with pytest.raises(ValueError):
+        model.bitline_fall_mv(math.nan, 1.0, 20.0, 40.0, VDD)
+    with pytest.raises(ValueError):
+        model.bitline_fall_mv(1.5, 1.0, 20.0, 0.0, VDD)
