@@ -12,7 +12,9 @@ import pathlib
 ROWS = 16
 COLUMNS = 16
 
-# Replica read ports on RRWL, from row 0 up; the ones above are held off
+# Replica read ports on RRWL, from row 0 up; the ones above are held off. Six put SAE within 0.2 ns
+# of the delay chain at ss, where four left it 0.29 ns behind, because the detector and SAE gate
+# take 0.4 ns there and do not speed up with the cell.
 REPLICA_ON_PORTS = 6
 
 

@@ -1,8 +1,11 @@
 * sonde-ram control
 
 .subckt sonde_control_sae det late rwlen tsel_q tsel_qn sae vdd vss
+* Each source is enabled by RWLEN before it can rise, so DET reaches SAE through two NAND2 and the
+* buf_8 that drives the 16 sense amplifiers' tails and resets. SAE falls with RWLEN when CLK falls.
 XREPEN replica_en rwlen tsel_qn vdd vss sg13g2_and2_1
 XCHAINEN chain_en rwlen tsel_q vdd vss sg13g2_and2_1
+* NAND2 of twice the drive, since DET's path is the one that times the read
 XREPNAND replica_b det replica_en vdd vss sg13g2_nand2_2
 XCHAINNAND chain_b late chain_en vdd vss sg13g2_nand2_1
 XSOURCE source replica_b chain_b vdd vss sg13g2_nand2_2

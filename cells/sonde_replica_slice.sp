@@ -13,6 +13,7 @@ XDIS rrbl dis vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0
 * reset, source on a tail that is off. It gives RRBL the overlap and channel charge that
 * every RBL carries into its sense amplifier.
 XINPUT vdd rrbl tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+* the sense amplifier's tail device, held off
 XTAIL tail vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * replica wordline load

@@ -10,7 +10,7 @@ XMPB y b vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.0855p as=0.153p pd=0.83u
 
 .subckt sonde_wl_driver_inv y a vdd vss
 * 1.5 um pull-up raises the drawn read wordline (19.1 fF of wire and 16 read gates) from 10 to 90%
-* in 0.12 ns at tt and 0.18 ns at ss, -40 C
+* in 0.13 ns at tt and 0.18 ns at ss, -40 C (replica testbench)
 XMP y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * 0.6 um pull-down holds an unselected wordline below 0.1 VDD against coupling from the bitlines
 XMN y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u

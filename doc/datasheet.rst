@@ -10,12 +10,16 @@ Each row holds one word, so a write drives every cell of its row and no cell is 
 The cell is an 8T cell of sg13_lv devices. Its two-transistor read port pulls a single-ended read
 bitline (RBL) without touching the storage nodes, so a read disturbs a cell no more than holding
 does. Each column compares its RBL with its own reference line (REF), precharged to VREF, in a
-StrongARM sense amplifier, and a latch holds the result on Q until the next read.
+StrongARM sense amplifier, and a latch holds the result on Q until the next read. The sense
+amplifiers fire when a replica bitline, discharged by six read ports at once, crosses a
+detector's trip point, so the bitline swing at the decision follows the cell's read current over
+process, supply and temperature. A fixed inverter delay chain is kept as a second timing mode.
 
-The 16 x 16 bitcell array is drawn (48.08 um by 46.76 um with its edge shapes) and every macro
-figure below is simulated with the array as extracted. The periphery (decoder, wordline drivers,
-precharge, sense amplifiers, control, delay chain and power switch) is still schematic, with
-estimated wire loads, so the macro has no complete layout yet.
+The 16 x 16 bitcell array and its replica column are drawn (51.56 um by 46.76 um with the edge
+shapes) and every macro figure below is simulated with the array as extracted. The periphery
+(decoder, wordline drivers, precharge, sense amplifiers, replica slice, control, delay chain and
+power switch) is still schematic, with estimated wire loads, so the macro has no complete layout
+yet.
 
 Block diagram
 -------------
@@ -115,15 +119,15 @@ decoded, and fall when CLK falls.
    * - Input setup before the rising CLK edge
      - t_su
      - 18 ns
-     - As simulated, for EN, WE, A, D and SLEEP
+     - As simulated, for EN, WE, A, D, SLEEP and TSEL
    * - Input hold after the rising CLK edge
      - t_h
      - 2 ns
-     - As simulated, for EN, WE, A, D and SLEEP
+     - As simulated, for EN, WE, A, D, SLEEP and TSEL
    * - Q valid after the rising CLK edge of a read
      - t_access
      - at most 5 ns
-     - 1.08 V, every corner, -40 C and 85 C (3.32 ns worst simulated)
+     - 1.08 V, every corner, -40 C and 85 C (3.30 ns worst simulated, replica mode)
    * - First access after wake
      - t_wake
      - 20 ns
@@ -133,8 +137,9 @@ Read
 ~~~~
 
 Set EN = 1, WE = 0 and the address A before the rising edge. The selected row drives its read
-bitlines, the sense amplifiers fire at the last tap of the delay chain, and all 16 bits of Q are
-valid t_access after the edge. Q holds this word through later write, idle and sleep cycles until
+bitlines, the sense amplifiers fire when the replica bitline has fallen to the detector's trip
+point (or at the last tap of the delay chain with TSEL = 1), and all 16 bits of Q are valid
+t_access after the edge. Q holds this word through later write, idle and sleep cycles until
 the next read changes it. Sample Q at the rising edge that follows the read.
 
 Write
@@ -149,6 +154,14 @@ Idle
 ~~~~
 
 With EN = 0 no wordline rises and Q holds its value. WE, A and D are then ignored.
+
+Timing mode
+~~~~~~~~~~~
+
+TSEL chooses the source of the sense enable and is registered at the rising edge like SLEEP. Keep
+it at 0, the replica mode, in normal use. Every figure of this datasheet is for that mode unless it
+names the delay-chain mode. To change it, set the new TSEL with EN = 0 before an edge. The first
+access in the new mode may be registered at the next edge.
 
 Sleep and wake
 ~~~~~~~~~~~~~~
@@ -237,7 +250,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Read access, CLK edge to last Q, 1.08 V, -40 C and 85 C
      - at most 5 ns
-     - 3.32 ns
+     - 3.30 ns
      - ss, 85 C
      - extracted array
      - sonde_ram
@@ -274,6 +287,12 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
    * - VDDA 1 ms after power-up in sleep, 1.08 V
      - at least 0.6 V
      - 0.645 V
+     - ff
+     - schematic clamp, extracted array
+     - sonde_ram
+   * - VDDA 1 ms after power-up in sleep, 1.32 V, -40 C, at ff and ss
+     - at least 0.6 V
+     - 0.912 V
      - ff
      - schematic clamp, extracted array
      - sonde_ram
@@ -315,7 +334,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Active power, 50 MHz, alternating read and write, 1.2 V, 27 C
      - at most 150 uW
-     - 141 uW
+     - 149.1 uW
      - tt
      - extracted array
      - sonde_ram
@@ -337,13 +356,55 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - tt
      - extracted tile
      - sonde_array
+   * - Fall of a 0-reading RBL at SAE, replica testbench
+     - at least 195 mV
+     - 362.6 mV
+     - sf
+     - schematic read path, extracted wire loads
+     - sonde_ram
+   * - Same, mean - 3 sigma, 30 samples
+     - at least 195 mV
+     - 290.2 mV
+     - sf
+     - schematic read path, extracted wire loads
+     - sonde_ram
+   * - Fall of a 0-reading RBL at SAE, whole macro, 1.08 V, -40 C and 85 C
+     - at least 195 mV
+     - 349.7 mV
+     - sf, 85 C
+     - extracted array
+     - sonde_ram
+   * - RRBL against RBL, capacitance over the top fifth of the swing
+     - at most 2 fF
+     - 1.08 fF
+     - sf
+     - schematic slice, extracted wire loads
+     - sonde_ram
+   * - Read access in the delay-chain mode, 1.08 V, 85 C
+     - at most 5 ns
+     - 3.34 ns
+     - ss
+     - extracted array
+     - sonde_ram
+   * - Bits read right on both sides of a change of TSEL, 1.08 V, 85 C
+     - at least 80 bits
+     - 80 bits
+     - ss
+     - extracted array
+     - sonde_ram
+   * - Read access, replica mode less delay-chain mode, 1.08 V, 85 C
+     - at most 0.2 ns
+     - -0.06 ns
+     - ss
+     - extracted array
+     - sonde_ram
    * - Model read access against transistors, 1.2 V, 27 C
      - at most 15%
-     - 2.63%
+     - 1.79%
      - tt
      - model, extracted array
      - sonde_ram
-   * - Model read margin at SAE beyond the offset allowance
+   * - Model read margin at SAE beyond the offset allowance, both modes
      - at least 0 mV
      - 45 mV
      - every corner
@@ -351,7 +412,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Model read access, CLK edge to last Q
      - at most 5 ns
-     - 2.81 ns
+     - 3.05 ns
      - ss
      - model
      - sonde_ram
@@ -389,40 +450,107 @@ state. The retention current is drawn from VDD through the header and the clamp.
 
    * - Corner
      - Read access at 1.08 V, -40 C / 85 C
+     - Fall at SAE, 1.08 V, -40 C / 85 C
      - VDDA in retention, 1.08 V / 1.32 V
      - Offset sigma
      - Hold SNM at 0.6 V, mean - 3 sigma
      - SNM over noise, -40 C / 85 C
    * - tt
-     - 2.37 / 2.72 ns
+     - 2.52 / 2.67 ns
+     - 401 / 391 mV
      - 0.790 / 0.935 V
      - 5.41 mV
      - 220 mV
      - 106 / 80
    * - ss
-     - 2.89 / 3.32 ns
+     - 3.12 / 3.30 ns
+     - 410 / 404 mV
      - 0.798 / 0.968 V
      - 4.88 mV
      - 232 mV
      - 103 / 81
    * - ff
-     - 1.95 / 2.29 ns
+     - 2.00 / 2.18 ns
+     - 388 / 371 mV
      - 0.645 / 0.773 V
      - 6.31 mV
      - 199 mV
      - 108 / 76
    * - sf
-     - 2.41 / 2.76 ns
+     - 2.54 / 2.69 ns
+     - 359 / 350 mV
      - 0.774 / 0.905 V
      - 4.95 mV
      - 217 mV
      - 97 / 78
    * - fs
-     - 2.36 / 2.74 ns
+     - 2.50 / 2.67 ns
+     - 449 / 436 mV
      - 0.728 / 0.876 V
      - 5.58 mV
      - 193 mV
      - 99 / 73
+
+Timing modes
+------------
+
+In the replica mode (TSEL = 0) a replica column of 16 read ports on RRBL, drawn from the bitcell's
+read port beside the array, times SAE. Six of the ports are on in every read, driven by a replica
+wordline that a copy of the wordline driver raises with the real wordline. The replica slice below
+the column holds RRBL's precharge and sleep discharge, a copy of the sense amplifier's input
+device, and the detector, an inverter whose output fires SAE when RRBL falls through its trip
+point. RRBL falls six times as fast as a 0-reading RBL, so the read bitline swing at SAE follows
+the cell's read current. In the delay-chain mode (TSEL = 1) the last tap of a fixed inverter chain
+fires SAE. The replica figures below come from the replica testbench of the sonde_ram run, which
+simulates the replica column, the slice, the SAE gate and one read column as schematic with the
+extracted wire loads, and from the access testbench on the whole macro with the extracted array.
+
+.. list-table:: Replica read path (replica and access testbenches, sonde_ram run)
+   :header-rows: 1
+
+   * - Corner
+     - Detector trip point
+     - Detector and SAE gate
+     - SAE after RWL
+     - Fall at SAE, testbench
+     - Fall at SAE, whole macro, 1.08 V, -40 C / 85 C
+   * - tt, 1.2 V, 27 C
+     - 0.668 V
+     - 0.251 ns
+     - 0.394 ns
+     - 448 mV
+     - 401 / 391 mV
+   * - ss, 1.08 V, -40 C
+     - 0.570 V
+     - 0.411 ns
+     - 0.666 ns
+     - 415 mV
+     - 410 / 404 mV
+   * - ff, 1.32 V, 85 C
+     - 0.766 V
+     - 0.176 ns
+     - 0.269 ns
+     - 442 mV
+     - 388 / 371 mV
+   * - sf, 1.08 V, -40 C
+     - 0.620 V
+     - 0.325 ns
+     - 0.514 ns
+     - 363 mV
+     - 359 / 350 mV
+   * - fs, 1.08 V, 85 C
+     - 0.572 V
+     - 0.321 ns
+     - 0.504 ns
+     - 441 mV
+     - 449 / 436 mV
+
+A 0 needs 195 mV of fall: VREF lies 120 mV below VDD, and 75 mV covers six times the offset sigma
+limit and the mean offset. Over 30 mismatch samples at sf the fall has a mean - 3 sigma of 290 mV.
+On the whole macro at ss, 85 C, 1.08 V the replica mode reads in 3.28 ns and the delay-chain mode
+in 3.34 ns. From its block runs, the model gives the delay-chain mode 306 mV of fall at ss and
+811 mV at ff, where the replica mode keeps 393 to 482 mV at every corner. At ss, -40 C the replica
+mode reads about 0.2 ns later than the delay chain (3.12 ns on the whole macro).
 
 Plots
 -----
@@ -455,9 +583,17 @@ The plots are drawn by ``doc/plots.py`` from the files of a sign-off run of
    Sense amplifier input offset of the 30 mismatch samples at each corner, stacked, with the
    extracted wire loads (sa_offset testbench, sonde_ram run, schematic).
 
+.. figure:: sense_fall.png
+
+   Fall of a 0-reading RBL below VDD when SAE fires, at each corner: the replica testbench and the
+   whole macro at 1.08 V in the replica mode, and the model's equation in both modes, against the
+   195 mV that a 0 needs and the 250 mV design target (replica, access and model testbenches,
+   sonde_ram run).
+
 .. figure:: sonde_array.png
 
-   The drawn 16 x 16 array and a close-up of its middle tap column (``layout/plot_array.py``).
+   The drawn 16 x 16 array with its replica column, and a close-up of the replica column where its
+   on-ports end (``layout/plot_array.py``).
 
 Real-number model
 -----------------
@@ -465,75 +601,80 @@ Real-number model
 ``rtl/sonde_ram_model.sv`` is a SystemVerilog model of the macro with the same pins, in which VREF,
 VDD and VSS are real numbers. It holds the data in an array and times each read from the equations
 of the read path. The read bitline of a column that reads 0 falls as
-V_RBL(t) = VDD - I_read (t - t_wl) / C_RBL after its wordline rises at t_wl. At SAE the sense
-amplifier decides in t_sense = t_0 + tau ln(V_1 / dV), where dV = VREF - V_RBL, and the access time
-is t_access = t_sae + t_sense + t_q. The parameters come from block simulations at the same corner, which the model testbench of the
-sonde_ram run makes: a timing run of the control block, delay chain, decoder, wordline drivers
-and the sense amplifiers that load SAE gives t_wl and t_sae, one column of 16 cells gives I_read
-and C_RBL, and three sense amplifiers at 40, 120 and 360 mV give t_0, tau and t_q (V_1 = VDD). A
-bit whose dV does not exceed 75 mV, six times the offset sigma limit and the mean-offset bound,
-reads as X.
+V_RBL(t) = VDD - I_read (t - t_wl) / C_RBL after its wordline rises at t_wl. In the replica mode
+SAE rises at t_sae = t_rwl + C_RRBL (VDD - V_M) / (k I_read) + t_det, with k = 6 replica ports,
+and in the delay-chain mode at the chain's t_sae. At SAE the sense amplifier decides in
+t_sense = t_0 + tau ln(V_1 / dV), where dV = VREF - V_RBL, and the access time is
+t_access = t_sae + t_sense + t_q. The parameters come from block simulations at the same corner,
+which the model testbench of the sonde_ram run makes: a DC sweep of the replica slice gives V_M, a
+timing run of the control block, delay chain, decoder, wordline drivers, replica path and the
+sense amplifiers that load SAE gives t_wl, t_rwl and t_sae in both modes, one column of 16 cells
+gives I_read and C_RBL, a replica column gives C_RRBL, and three sense amplifiers at 40, 120 and
+360 mV give t_0, tau and t_q (V_1 = VDD). t_det is what the replica-mode t_sae leaves after the
+rest. A bit whose dV does not exceed 75 mV, six times the offset sigma limit and the mean-offset
+bound, reads as X, and so does a read at the edge that changes TSEL.
 
 .. list-table:: Model parameters and access time (model testbench, sonde_ram run)
    :header-rows: 1
 
    * - Corner
-     - t_wl
-     - t_sae
+     - t_wl / t_rwl
+     - t_sae, replica / chain
      - I_read
-     - C_RBL
-     - t_0
-     - tau
-     - t_q
-     - Access
+     - C_RBL / C_RRBL
+     - V_M
+     - t_det
+     - t_0 / tau / t_q
+     - Access, replica / chain
    * - tt, 1.2 V, 27 C
-     - 1.211 ns
-     - 1.653 ns
+     - 1.221 / 1.234 ns
+     - 1.616 / 1.684 ns
      - 48.9 uA
-     - 40.7 fF
-     - 0.263 ns
-     - 0.027 ns
-     - 0.081 ns
-     - 2.061 ns
+     - 40.7 / 41.3 fF
+     - 0.668 V
+     - 0.307 ns
+     - 0.260 / 0.028 / 0.082 ns
+     - 2.023 / 2.092 ns
    * - ss, 1.08 V, -40 C
-     - 1.682 ns
-     - 2.128 ns
+     - 1.700 / 1.720 ns
+     - 2.368 / 2.171 ns
      - 26.6 uA
-     - 40.8 fF
-     - 0.468 ns
-     - 0.041 ns
-     - 0.125 ns
-     - 2.810 ns
+     - 40.8 / 41.0 fF
+     - 0.570 V
+     - 0.516 ns
+     - 0.469 / 0.040 / 0.129 ns
+     - 3.054 / 2.857 ns
    * - ff, 1.32 V, 85 C
-     - 0.994 ns
-     - 1.421 ns
+     - 1.001 / 1.010 ns
+     - 1.270 / 1.453 ns
      - 72.8 uA
-     - 40.7 fF
-     - 0.185 ns
-     - 0.022 ns
-     - 0.060 ns
-     - 1.720 ns
+     - 40.6 / 41.4 fF
+     - 0.766 V
+     - 0.208 ns
+     - 0.186 / 0.022 / 0.059 ns
+     - 1.568 / 1.751 ns
    * - sf, 1.08 V, -40 C
-     - 1.394 ns
-     - 1.782 ns
+     - 1.402 / 1.415 ns
+     - 1.916 / 1.818 ns
      - 31.3 uA
-     - 40.9 fF
-     - 0.377 ns
-     - 0.035 ns
-     - 0.106 ns
-     - 2.341 ns
+     - 40.9 / 41.3 fF
+     - 0.620 V
+     - 0.400 ns
+     - 0.377 / 0.035 / 0.106 ns
+     - 2.476 / 2.377 ns
    * - fs, 1.08 V, 85 C
-     - 1.570 ns
-     - 2.145 ns
+     - 1.583 / 1.601 ns
+     - 2.088 / 2.187 ns
      - 37.2 uA
-     - 40.9 fF
-     - 0.320 ns
-     - 0.035 ns
-     - 0.101 ns
-     - 2.643 ns
+     - 40.9 / 41.5 fF
+     - 0.572 V
+     - 0.393 ns
+     - 0.318 / 0.035 / 0.103 ns
+     - 2.587 / 2.686 ns
 
-At tt the whole macro in transistors reads in 2.117 ns, so the model is 2.63% fast. You can use
-the model in your own simulation with its typical parameters, which are its defaults.
+At tt the whole macro in transistors reads in 2.060 ns over the same six access cycles, so the
+model is 1.79% fast. You can use the model in your own simulation with its typical parameters,
+which are its defaults.
 
 Self-test controller
 --------------------

@@ -387,9 +387,9 @@ def draw_falls(plt, falls, target):
     axes.set_ylabel("Fall of a 0-reading RBL at SAE (mV)")
     axes.set_title("Read bitline swing when the sense amplifiers fire")
     largest = max(max(bench, *macro.values(), *model.values()) for bench, macro, model in falls.values())
-    axes.set_ylim(0, max(600.0, 1.3 * largest))
+    axes.set_ylim(0, max(600.0, 1.1 * largest))
     axes.grid(alpha=0.3)
-    axes.legend(ncol=2, loc="upper left")
+    axes.legend(ncol=3, loc="lower center", fontsize=7, framealpha=1.0)
     save(plt, figure, target, "replica, access and model benches")
 
 

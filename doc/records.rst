@@ -29,9 +29,10 @@ Model random run
 ``make model_random`` runs the real-number model with its typical parameters (those of the model
 bench's block runs at tt) through 100,000 random cycles in Icarus Verilog, with a fixed seed of 1:
 about 44 % reads, 38 % writes, 12 % idle cycles and 6 % sleep cycles that carry a write which the
-registered SLEEP must block. Every word is written first, and the testbench keeps its own copy of
-the memory and checks each read just before the edge that follows it. The run on this version
-checked 43,712 reads and found 0 errors, in 4 s. A copy of the model whose writes drop bit 3, run
+registered SLEEP must block. Some idle cycles change TSEL, so reads run in both timing modes. Every
+word is written first, and the testbench keeps its own copy of the memory and checks each read just
+before the edge that follows it. The run on this version checked 43,964 reads, 22,057 of them in
+the delay-chain mode, with 2,973 changes of TSEL, and found 0 errors. A copy of the model whose writes drop bit 3, run
 for 2,000 cycles, gave 394 errors, so the check does see a wrong bit.
 
 Model at the crossings

@@ -11,8 +11,11 @@ read port that pulls a single-ended read bitline (RBL) without touching the stor
 stability therefore equals hold stability, and the latch is sized for hold margin and leakage.
 The retention margin is judged with a noise-aware figure: the worst hold SNM over the RMS noise of
 the opened latch, integrated from 1 Hz to 100 GHz from `.noise` (an estimate, since ngspice has no
-periodic noise analysis). The bitcell array is drawn and simulated as extracted, and the periphery
-is still schematic. A real-number SystemVerilog model of the macro takes its read-path parameters
+periodic noise analysis). The sense amplifiers fire when a replica bitline, discharged by six read
+ports at once, crosses a detector's trip point, so the bitline swing at the decision follows the
+cell's read current over the corners, and a fixed delay chain remains as a second timing mode
+(pin TSEL). The bitcell array with its replica column is drawn and simulated as extracted, and the
+periphery is still schematic. A real-number SystemVerilog model of the macro takes its read-path parameters
 from block runs at each corner, and a March C- self-test controller on sg13g2_stdcell, placed in
 front of the macro, is taken through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
@@ -50,34 +53,44 @@ Every figure below comes from the sign-off runs that `.ci/run` made on a clean c
 `signoff run signoff/sonde_ram.toml` (rows of the macro) or `signoff run signoff/sonde_array.toml`
 (the drawn tile alone), on transistors in ngspice.
 "Extracted array" means that the whole-macro run simulated the drawn 16 x 16 array as Magic
-extracted it, while the periphery (decoder, drivers, sense amplifiers, control, power switch) is
-still schematic with estimated wire loads. "Extracted tile" means the drawn cell with its tie
+extracted it, while the periphery (decoder, drivers, sense amplifiers, replica slice, control,
+power switch) is still schematic with estimated wire loads. Every whole-macro row runs in the
+replica mode (TSEL = 0) unless it names the delay-chain mode. "Extracted tile" means the drawn cell with its tie
 column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` after a run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, 512 bits, typical | at least 512 | 512 bits | tt | extracted array |
 | Checkerboard and inverse, every corner | at least 512 | 512 bits | every corner | extracted array |
-| Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.32 ns | ss, 85 C | extracted array |
+| Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.30 ns | ss, 85 C | extracted array |
 | Sense amplifier offset sigma, 30 samples | at most 10 mV | 6.31 mV | ff | schematic, extracted wire loads |
 | Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 5.41 mV | tt | schematic, extracted wire loads |
 | REF against RBL, total capacitance | at most 0.3 fF | 0.098 fF | ff | schematic, extracted wire loads |
 | Clamped array supply in retention | at least 0.6 V | 0.645 V | ff, 1.08 V | extracted array |
 | Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.632 V | ff, 1.08 V | schematic clamp, extracted array |
 | Array supply after power-up in sleep | at least 0.6 V | 0.645 V | ff, 1.08 V | schematic clamp, extracted array |
+| Array supply after power-up in sleep, 1.32 V, -40 C | at least 0.6 V | 0.912 V | ff | schematic clamp, extracted array |
 | Retention current, ff, 85 C, 1.32 V | at most 300 nA | 246 nA | ff, 1.32 V | extracted array |
 | Data after sleep and wake | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
 | Hold SNM, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 193 mV | fs | extracted tile |
 | Hold SNM, 0.5 V, 85 C, mean - 3 sigma (stretch) | at least 40 mV | 149 mV | fs | extracted tile |
 | Hold SNM over RMS latch noise, 0.6 V (.noise estimate) | at least 10 | 73 | fs, 85 C | extracted tile, schematic inverter |
-| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 141 uW | tt | extracted array |
+| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 149.1 uW | tt | extracted array |
 | Word written just before sleep entry, read after wake | at least 16 bits | 16 bits | every corner | extracted array |
+| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 362.6 mV | sf | schematic read path, extracted wire loads |
+| Same, mean - 3 sigma, 30 samples | at least 195 mV | 290.2 mV | sf | schematic read path, extracted wire loads |
+| Fall of a 0-reading RBL at SAE, whole macro, 1.08 V | at least 195 mV | 349.7 mV | sf, 85 C | extracted array |
+| RRBL against RBL, capacitance over the top fifth of the swing | at most 2 fF | 1.08 fF | sf | schematic slice, extracted wire loads |
+| Read access in the delay-chain mode, ss, 85 C, 1.08 V | at most 5 ns | 3.34 ns | ss | extracted array |
+| Bits read on both sides of a TSEL change, ss, 85 C, 1.08 V | at least 80 | 80 | ss | extracted array |
+| Replica-mode access less delay-chain access, ss, 85 C, 1.08 V | at most 0.2 ns | -0.06 ns | ss | extracted array |
 | Write margin, every sample, sf, -40 C, 1.08 V | above 0 mV | 303 mV | sf | schematic cell |
 | Write margin sigma over mean, sf, -40 C, 1.08 V | at most 0.2 | 0.063 | sf | schematic cell |
 | Hold SNM of the drawn tile alone, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 220 mV | tt | extracted tile (`sonde_array.toml`) |
-| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 2.63% | tt | model and extracted array |
+| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 1.79% | tt | model and extracted array |
 | Model read margin at SAE beyond the 75 mV offset allowance | at least 0 mV | 45 mV | every corner | model |
-| Model read access, clock edge to last Q | at most 5 ns | 2.81 ns | ss | model |
+| Same, delay-chain mode | at least 0 mV | 45 mV | every corner | model |
+| Model read access, clock edge to last Q | at most 5 ns | 3.05 ns | ss | model |
 | Self-test bench around the model: failed checks | 0 | 0 | | Verilator |
 | Self-test reset test: outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | Routed controller, worst setup slack, slow and fast, 5% derate | at least 0 ns | 11.33 ns | slow | OpenROAD |
@@ -85,21 +98,85 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Routed controller, routing and antenna violations | 0 | 0 | | OpenROAD |
 
 The write-margin rows, the sleep-entry row, the typical-corner offset row, the REF row, the clamp
-mismatch row, the start-up row and the model's margin and access rows are the project's own. The hold SNM row of the tile alone holds
+mismatch row, both start-up rows, the replica and timing-mode rows and the model's margin and
+access rows are the project's own. The hold SNM row of the tile alone holds
 at the typical corner only, as its locked row asks.
 
-Read access per corner at 1.08 V (ns, -40 C / 85 C): tt 2.37 / 2.72, ss 2.89 / 3.32, ff 1.95 /
-2.29, sf 2.41 / 2.76, fs 2.36 / 2.74. The smallest RBL to REF difference at SAE is 120.4 mV, against
-the 75 mV that six times the offset sigma limit and the 15 mV mean-offset bound need. A 1 read
-right after writes of both data sits 22 to 23 mV above VDD at SAE, lifted by the precharge
-release, so the write bitlines do not pull it down. Offset sigma over 30 samples (mV): tt 5.41,
+Read access per corner at 1.08 V in the replica mode (ns, -40 C / 85 C): tt 2.52 / 2.67, ss 3.12 /
+3.30, ff 2.00 / 2.18, sf 2.54 / 2.69, fs 2.50 / 2.67. The smallest RBL to REF difference at SAE is
+119.9 mV, set by a 1, against the 75 mV that six times the offset sigma limit and the 15 mV
+mean-offset bound need. A 0-reading RBL has fallen 350 to 449 mV at SAE. A 1 read right after
+writes of both data sits 22 to 23 mV above VDD at SAE, lifted by the precharge release, so the
+write bitlines do not pull it down. Offset sigma over 30 samples (mV): tt 5.41,
 ss 4.88, ff 6.31, sf 4.95, fs 5.58. VDDA in retention (V, 1.08 V / 1.32 V): tt 0.790 / 0.935, ss
 0.798 / 0.968, ff 0.645 / 0.773, sf 0.774 / 0.905, fs 0.728 / 0.876. The clamp's VDDA over 30
 samples at 1.08 V has mean - 3 sigma of 0.632 V at ff and 0.715 V at fs.
 
-Active power rose from 124 uW to 141 uW when the array was drawn. The drawn read bitline carries
-26 fF of wire and each wordline 17 to 19 fF, where 4 to 5 fF had been estimated. The VREF source
-delivers 0.03 uW of it.
+Active power rose from 124 uW to 141 uW when the array was drawn, and to 149.1 uW with the replica
+read and the wire estimates on the drawn pitch. The drawn read bitline carries 26 fF of wire and
+each wordline 17 to 19 fF, where 4 to 5 fF had been estimated. In every read the replica swings
+RRBL, RRWL and DET fully, and the top-level estimates across the array grew by about 60% with the
+drawn pitch. The VREF source delivers 0.03 uW of the total. The breakdown by block is not measured
+yet.
+
+## Timing modes
+
+The sense amplifiers decide when SAE rises, and the registered pin TSEL chooses what raises it.
+In the replica mode (TSEL = 0, for normal use and for every row above) a replica bitline times
+SAE, so the read bitline swing at the decision follows the cell's read current over process,
+supply and temperature. In the delay-chain mode (TSEL = 1) the last tap of the fixed inverter
+chain times it, as it did before the replica was added. The chain's early tap sets the wordline
+enable in both modes, and SAE is that enable AND the chosen source, so SAE falls when CLK falls in
+either mode.
+
+The replica column (see Drawn array) holds 16 read ports on RRBL. In rows 0 to 5 the storage gate
+is tied high and the read gate is on the replica wordline RRWL, which a copy of the wordline driver
+raises from the wordline enable in every read. In the other ten rows the read gate is at VSS, as
+in an unselected row. The replica slice below the column (`cells/sonde_replica_slice.sp`) holds
+the precharge and sleep discharge of an RBL, a copy of the sense amplifier's input device on RRBL,
+ten read-port gates on RRWL so that it carries the 16 gates of a real wordline, and the detector,
+one inverter whose output DET rises as RRBL falls through its trip point V_M. Six ports discharge
+RRBL six times as fast as one cell discharges its RBL, so SAE follows the wordline by the time a
+0-reading RBL needs to fall about a sixth of V_M's swing, plus the detector and gate delay. Six
+ports were chosen because four left the replica mode 0.29 ns later than the delay chain at ss in
+the replica testbench, against a budget of 0.2 ns (doc/design_failures.rst).
+
+The replica testbench (`python3 -m sonde.replica`, a sign-off command) simulates this read path on
+its own: the replica column as 16 schematic replica cells, the slice, the SAE gate of the control
+block, one read column of 16 cells with its precharge and sense amplifier, the two wordline drivers,
+the loads of the other 15 columns on RWLEN, SAE and PCH_B, and the extracted capacitance of RBL,
+REF, RWL, RRBL and RRWL. It takes V_M from a DC sweep of the slice, times one read of a 0 from the
+wordline enable, and averages the capacitance of RRBL and of RBL over the top fifth of the swing.
+It prints the fall of the 0-reading RBL below VDD 20 ps before SAE crosses VDD/2, the figure that
+`replica_fall` holds at every corner and `replica_fall_mismatch` over 30 samples at sf.
+
+| Corner | V_M | RRWL to V_M | Detector and SAE gate | SAE after RWL | Fall at SAE, testbench | Fall at SAE, whole macro, -40 C / 85 C | C_RRBL / C_RBL |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.668 V | 0.128 ns | 0.251 ns | 0.394 ns | 448.5 mV | 401.4 / 391.5 mV | 42.40 / 41.39 fF |
+| ss, 1.08 V, -40 C | 0.570 V | 0.231 ns | 0.411 ns | 0.666 ns | 414.8 mV | 410.4 / 404.3 mV | 42.48 / 41.44 fF |
+| ff, 1.32 V, 85 C | 0.766 V | 0.083 ns | 0.176 ns | 0.269 ns | 442.3 mV | 387.5 / 371.1 mV | 42.41 / 41.35 fF |
+| sf, 1.08 V, -40 C | 0.620 V | 0.173 ns | 0.325 ns | 0.514 ns | 362.6 mV | 359.4 / 349.7 mV | 42.58 / 41.50 fF |
+| fs, 1.08 V, 85 C | 0.572 V | 0.162 ns | 0.321 ns | 0.504 ns | 440.6 mV | 449.5 / 435.7 mV | 42.56 / 41.58 fF |
+
+The whole-macro figures come from the access bench at 1.08 V and each temperature. RRWL carries
+the 16 read gates of a real wordline but more wire (16.5 fF in the column and an estimated 9.2 fF
+from its driver beside the control block), so it rises from 10 to 90% in 0.16 ns at tt against
+0.13 ns for RWL, which delays SAE a little and errs on the safe side. Over 30
+mismatch samples of the replica ports, the detector, the read column and the gates at sf, the fall
+has a mean - 3 sigma of 290 mV, against the 195 mV that a 0 needs. The detector and SAE gate take
+0.18 to 0.41 ns, at the top of the 0.25 to 0.4 ns that the plan allowed at ss, so about two thirds
+of the time from RWL to SAE does not track the cell.
+
+The access_modes run reads in both modes on the whole macro at ss, 85 C, 1.08 V, with TSEL raised
+in an idle cycle between them. The replica mode reads in 3.282 ns with 404.6 mV of fall at SAE and
+the delay-chain mode in 3.344 ns with 438.6 mV, and all 80 bits read on both sides of the change are
+right. At the other corners the model bench compares the modes from its block runs: the delay
+chain leaves 306 mV of fall at ss and 811 mV at ff, the replica 393 to 482 mV at every corner. At ss,
+-40 C the replica mode reads in 3.12 ns, 0.23 ns later than the delay chain did in the macro before
+the replica (2.89 ns), and the model puts its own two modes 0.20 ns apart there. The plan holds the
+0.2 ns budget at ss, 85 C, where the access row is tightest.
+
+![Fall of a 0-reading RBL at SAE](doc/sense_fall.png)
 
 ## Model
 
@@ -107,33 +184,58 @@ delivers 0.03 uW of it.
 like the equations of the read path. The selected wordline rises t_wl after CLK, the RBL of a
 column that reads 0 falls as V_RBL(t) = VDD - I_read (t - t_wl) / C_RBL, SAE rises at t_sae, the
 sense amplifier decides in t_sense = t_0 + tau ln(V_1 / dV) with dV the difference between RBL
-and VREF at SAE, and Q follows t_q later. A read whose dV does not exceed the offset allowance
-(75 mV, six times the offset sigma limit and the mean-offset bound) gives X on that bit.
+and VREF at SAE, and Q follows t_q later. In the replica mode (TSEL = 0)
+t_sae = t_rwl + C_RRBL (VDD - V_M) / (k I_read) + t_det, where RRWL rises t_rwl after CLK and k = 6
+ports discharge RRBL to the detector's trip point V_M; in the delay-chain mode t_sae is the
+chain's own figure. TSEL is registered like SLEEP, and a read on the edge that changes it, or with
+TSEL unknown, gives X. A read whose dV does not exceed the offset allowance (75 mV, six times the
+offset sigma limit and the mean-offset bound) gives X on that bit.
 
 The model bench (`python3 -m sonde.model`, a sign-off command) measures the parameters at its
-corner in two ngspice runs of the listed blocks. `benches/tran_model_timing.sp` holds the control
-block, the delay chain, the decoder, the 16 wordline drivers and the 16 precharge and sense
-amplifier pairs that load PCH_B and SAE, with one row of cells on the timed wordline, and gives
-t_wl and t_sae of a read after a read with every address bit changing.
-`benches/tran_model_column.sp` discharges one column of 16 cells through one read port for I_read
-and C_RBL, and fires three sense amplifiers at 40, 120 and 360 mV for t_0 and tau (V_1 = VDD) and
-t_q into a Q load. Both decks carry the extracted RBL, REF and wordline capacitance. The bench
-then runs the model through the access sequence in Icarus Verilog and, at tt only, the transistor
-access deck of the whole macro, and prints `access_error_pct`, `t_access_ns` and `read_margin_mv`.
-At the other corners it runs the block decks alone, about 35 s in all.
+corner in ngspice runs of the listed blocks. A DC sweep of the replica slice
+(`benches/dc_replica_trip.sp`) gives V_M. `benches/tran_model_timing.sp` holds the control
+block, the delay chain, the decoder, the 16 wordline drivers, the 16 precharge and sense amplifier
+pairs that load PCH_B and SAE, one row of cells on the timed wordline, and the replica path as the
+macro has it. It starts from an operating point whose registers hold a read of row 5 and times one
+read of row 10 at the next edge, so every address bit changes, once in each mode, for t_wl, t_rwl
+and both t_sae. `benches/tran_model_column.sp` discharges one column of 16 cells through one read
+port for I_read and C_RBL, discharges a replica column through its six ports from VDD to VDD/2 for
+C_RRBL, and fires three sense amplifiers at 40, 120 and 360 mV for t_0 and tau (V_1 = VDD) and t_q
+into a Q load. The decks carry the extracted RBL, REF, RRBL and wordline capacitance and the
+top-level estimates. t_det is what the measured replica-mode t_sae leaves after t_rwl and the
+replica's discharge, so the model gives the transistors' SAE time in both modes. The bench then runs
+the model in Icarus Verilog through six access cycles (writes of 0xFFFF and 0x0000 and reads of 1
+after 0 and 0 after 1 on every bit), an idle cycle that raises TSEL, and the same cycles again. At
+tt only it runs the same six cycles on the whole macro in transistors, and prints
+`access_error_pct`. It prints the read margin and the access time of each mode and the fall of a
+0-reading RBL at SAE by the model's equation.
 
-| Corner | t_wl | t_sae | I_read | C_RBL | t_0 | tau | t_q | Model access |
-|---|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.211 ns | 1.653 ns | 48.9 uA | 40.7 fF | 0.263 ns | 0.027 ns | 0.081 ns | 2.061 ns |
-| ss, 1.08 V, -40 C | 1.682 ns | 2.128 ns | 26.6 uA | 40.8 fF | 0.468 ns | 0.041 ns | 0.125 ns | 2.810 ns |
-| ff, 1.32 V, 85 C | 0.994 ns | 1.421 ns | 72.8 uA | 40.7 fF | 0.185 ns | 0.022 ns | 0.060 ns | 1.720 ns |
-| sf, 1.08 V, -40 C | 1.394 ns | 1.782 ns | 31.3 uA | 40.9 fF | 0.377 ns | 0.035 ns | 0.106 ns | 2.341 ns |
-| fs, 1.08 V, 85 C | 1.570 ns | 2.145 ns | 37.2 uA | 40.9 fF | 0.320 ns | 0.035 ns | 0.101 ns | 2.643 ns |
+| Corner | t_wl | t_rwl | t_sae, replica / chain | I_read | C_RBL / C_RRBL | V_M | t_det |
+|---|---|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 1.221 ns | 1.234 ns | 1.616 / 1.684 ns | 48.9 uA | 40.7 / 41.3 fF | 0.668 V | 0.307 ns |
+| ss, 1.08 V, -40 C | 1.700 ns | 1.720 ns | 2.368 / 2.171 ns | 26.6 uA | 40.8 / 41.0 fF | 0.570 V | 0.516 ns |
+| ff, 1.32 V, 85 C | 1.001 ns | 1.010 ns | 1.270 / 1.453 ns | 72.8 uA | 40.6 / 41.4 fF | 0.766 V | 0.208 ns |
+| sf, 1.08 V, -40 C | 1.402 ns | 1.415 ns | 1.916 / 1.818 ns | 31.3 uA | 40.9 / 41.3 fF | 0.620 V | 0.400 ns |
+| fs, 1.08 V, 85 C | 1.583 ns | 1.601 ns | 2.088 / 2.187 ns | 37.2 uA | 40.9 / 41.5 fF | 0.572 V | 0.393 ns |
 
-At tt the transistors give 2.117 ns, so the model is 2.63% fast. The read margin is 45 mV at every
-corner, set by a 1, whose RBL stays at VDD 120 mV above VREF. The planted slip in the control block
-(SAE from the early tap) takes it to -109 mV at ss. `make model_random` runs the model through
-100,000 random cycles against a reference memory (doc/records.rst).
+| Corner | t_0 | tau | t_q | Fall at SAE, replica / chain | Model access, replica / chain |
+|---|---|---|---|---|---|
+| tt, 1.2 V, 27 C | 0.260 ns | 0.028 ns | 0.082 ns | 474 / 556 mV | 2.023 / 2.092 ns |
+| ss, 1.08 V, -40 C | 0.469 ns | 0.040 ns | 0.129 ns | 434 / 306 mV | 3.054 / 2.857 ns |
+| ff, 1.32 V, 85 C | 0.186 ns | 0.022 ns | 0.059 ns | 482 / 811 mV | 1.568 / 1.751 ns |
+| sf, 1.08 V, -40 C | 0.377 ns | 0.035 ns | 0.106 ns | 393 / 318 mV | 2.476 / 2.377 ns |
+| fs, 1.08 V, 85 C | 0.318 ns | 0.035 ns | 0.103 ns | 459 / 550 mV | 2.587 / 2.686 ns |
+
+The model's t_det is larger than the replica testbench's, because the six ports carry less than
+six times I_read while RRWL is still rising, and t_det takes up the difference. At tt the
+transistors give 2.060 ns, so the model is 1.79% fast. The read margin is 45 mV at every corner in
+both modes, set by a 1, whose RBL stays at VDD 120 mV above VREF. The planted slip in the replica
+slice (the detector reading RRWL) takes the replica mode's margin to -62.9 mV at sf and below zero
+at every corner. The planted slip in the control block (SAE's delay-chain input on the early tap)
+takes the delay-chain mode's margin to -33.4 mV at ss and below zero at ss and sf, while the fast
+corners still read, because SAE cannot rise before the wordline enable. `make model_random` runs
+the model through 100,000 random cycles, with TSEL changed in some idle cycles, against a
+reference memory (doc/records.rst).
 
 ## Self-test controller
 
@@ -157,22 +259,30 @@ routed design. The routed block has 414 cells in 4567 um2 (150 um by 150 um die)
 
 ## Drawn array
 
-The bitcell, a one-cell tile and the 16 x 16 array are drawn by `layout/sonde_array.py`, a
-klayout.db script that `make layout` runs. It writes `build/gds/sonde_bitcell_tile.gds` and
-`build/gds/sonde_array.gds`, which are built and never committed. The cell is 2.88 um by
-2.885 um and is mirrored from row to row and from column to column. Both wordlines run on
-Metal1 across the row. Each column carries seven Metal2 tracks (WBL, VSS, REF, VSS, RBL, VSS,
-WBLB), so RBL and its reference line REF each have a VSS shield on both sides at the same space
-and extract alike. Tap columns with a substrate tie and an NWell tie stand at both array edges
-and after column 7. The array measures 47.88 um by 46.16 um on its cell and tap pitch, and
-48.08 um by 46.76 um (2248 um2) with its edge shapes.
+The bitcell, a one-cell tile and the 16 x 16 array with its replica column are drawn by
+`layout/sonde_array.py`, a klayout.db script that `make layout` runs. It writes
+`build/gds/sonde_bitcell_tile.gds` and `build/gds/sonde_array.gds`, which are built and never
+committed. The cell is 2.88 um by 2.885 um and is mirrored from row to row and from column to
+column. Both wordlines run on Metal1 across the row. Each column carries seven Metal2 tracks (WBL,
+VSS, REF, VSS, RBL, VSS, WBLB), so RBL and its reference line REF each have a VSS shield on both
+sides at the same space and extract alike. Tap columns with a substrate tie and an NWell tie stand
+at both array edges, after column 7 and after column 15.
+
+The replica column stands beyond the last tap column, at the far edge from the wordline drivers,
+with a tap column of its own. Its cell is the bitcell's read port, drawn by the same code, with
+the Metal1 and poly shapes that a real cell has under and beside RBL kept on fixed nets. The latch
+and the write port are left out, so the column draws nothing from VDDA. RRBL runs on the RBL track
+between the same VSS shields, RRWL on the REF track from the bottom edge up to row 5, and the
+supply that holds the storage gates high on the WBLB track. The rows' own RWL and WWL end at the
+tap column before it. The array measures 51.36 um by 46.16 um on its cell and tap pitch, and
+51.56 um by 46.76 um (2411 um2) with its edge shapes.
 
 | Figure | Value |
 |---|---|
-| Extracted wire capacitance of rbl0, ref0 | 25.98 fF, 26.10 fF |
-| Wordline wire capacitance (RWL, WWL) | 19.1 fF, 16.5 fF |
+| Extracted wire capacitance of rbl0, ref0, rrbl | 25.98 fF, 26.10 fF, 26.00 fF |
+| Wordline wire capacitance (RWL, WWL, RRWL) | 19.1 fF, 16.5 fF, 16.5 fF |
 | DRC of the tile and the array (kit's KLayout deck) | 0 errors |
-| LVS of the tile and the array | match, 8 and 2048 devices |
+| LVS of the tile and the array | match, 8 and 2080 devices |
 | Largest distance from N+ to a substrate tie (LU.b, own script) | 11.61 um (at most 20) |
 | Lines wider than the M1.e, M2.e to M5.e, M*.f and TM2.bR widths (own script) | none drawn |
 
@@ -190,11 +300,11 @@ tile. The rest of the macro is still schematic with estimated wire loads.
 Build the drawn cells first, then run any bench while you design:
 
 ```
-make layout
-signoff sim signoff/sonde_ram.toml pattern --corner tt
+make pattern
 ```
 
-The pattern run at tt takes 17 to 18 CPU minutes. The unit tests, the layout and its own rule
+`make pattern` builds the drawn cells and runs `signoff sim signoff/sonde_ram.toml pattern
+--corner tt`, which took 28 CPU minutes on the machine of the last CI run. The unit tests, the layout and its own rule
 check, both sign-off runs and the list of open items:
 
 ```
@@ -215,7 +325,11 @@ sign-off run in `build/signoff`.
 that the sign-off corners leave out, and writes `doc/crossings.rst`. Four crossings run at once
 on two cores each; the last whole run took 24 minutes and 122 CPU minutes on 8 cores. It is not
 part of CI. `python3 -m sonde.crossings --bench clamp_startup` reruns some benches alone at every
-crossing, and their rows replace those of the whole run in the table.
+crossing, and their rows replace those of the whole run in the table. Two of the crossings that
+stopped the start-up run (ff and ss at 1.32 V, -40 C) are also rows of CI, at those corners with
+the supply and temperature set. The crossing of fast MOS with slow resistors and capacitors (and
+the reverse) is kept in the crossings record only, because it needs a sign-off corner that the
+locked limits do not have.
 
 ### Sense amplifier offset
 
@@ -251,8 +365,20 @@ sleep with the extracted array as its load, starts from its operating point with
 node held, and runs 4 us. It gives no figure while VDDA still moves more than 2 mV or any cell node
 is off its rail. The start-up bench ramps VDD and the registered SLEEP together from 0 V in 10 us
 and reads VDDA after 1 ms. VDDA passes 0.6 V within 24 to 44 us at every corner but ss, -40 C,
-where it takes 381 us. The ramps carry a point every 0.25 us and the run takes KLU, since without
-them it stopped with a time step too small at three of the crossings.
+where it takes 381 us. The ramps carry a point every 0.25 us and the run takes KLU with an abstol
+of 1e-14 and a chgtol of 1e-16, since without them it stopped with a time step too small at three
+of the crossings, and without the tolerances at ss, 1.32 V, -40 C once the array had its replica
+column.
+
+### Replica read path
+
+The replica bench is the command `python3 -m sonde.replica` (see Timing modes). It reads the
+extracted capacitance of rbl0, ref0, rwl15, rrbl and rrwl from `sonde_array` and the top-level
+estimates on RRWL, DET, SAE, RWLEN and PCH_B from `cells/sonde_ram.sp`, and runs three decks that
+`sonde/replica.py` writes: the detector's DC sweep, one read, and the capacitance of RRBL and RBL
+at five levels from VDD to 0.8 VDD. It prints `rbl_fall_mv`, `v_m_v`, `t_replica_ns`, `t_det_ns`,
+`sae_after_rwl_ns`, `c_rrbl_ff`, `c_rbl_ff` and `rrbl_cap_mismatch_ff`. Each run takes about 6
+CPU seconds.
 
 ## Simulation time
 
@@ -315,10 +441,10 @@ edge that registered it.
 | Path | Contents |
 |---|---|
 | `cells/` | One block a file, hand-written SPICE; `sonde_array.sp` is written by `sonde_array.py` |
-| `benches/` | ngspice testbenches, one a behaviour, named by analysis; `*_stimulus.sp`, `initial_state.sp`, `tran_retention.sp`, the clamp decks and the model decks are written by the `sonde` modules (`make generated`) |
-| `sonde/` | Measurements: butterfly SNM, PSD integration, latch noise, pattern, access, power and retention checks, sense amplifier offset and its extracted loads, the clamp benches, the crossing runs, the model bench and the self-test bench with its reference March C- sequence |
+| `benches/` | ngspice testbenches, one a behaviour, named by analysis; `*_stimulus.sp`, `initial_state.sp`, `tran_retention.sp`, the clamp decks, the model decks and the replica decks are written by the `sonde` modules (`make generated`) |
+| `sonde/` | Measurements: butterfly SNM, PSD integration, latch noise, pattern, access, power and retention checks, sense amplifier offset and its extracted loads, the replica read path, the clamp benches, the crossing runs, the model bench and the self-test bench with its reference March C- sequence |
 | `tests/` | Unit tests of the measurements, their input cases and the planted faults |
-| `layout/` | The drawn bitcell, its tile and the array (`make layout` writes `build/gds/`), the plot of the array, and the own check of LU.b and the wide-line spacing |
+| `layout/` | The drawn bitcell, its tile and the array with its replica column (`make layout` writes `build/gds/`), the plot of the array, and the own check of LU.b and the wide-line spacing |
 | `signoff/` | Sign-off configurations, the locked limits and the pending list |
 | `rtl/` | The real-number model and the self-test controller, SystemVerilog |
 | `tb/` | Testbenches of the model (access sequence, random run) and of the controller (Verilator bench, Icarus reset test) |
