@@ -228,7 +228,8 @@ Findings on the landed macro and the drawn array
        added. With the model, the self-test benches and the flow it took 275 CPU minutes and
        36.7 minutes on 8 cores, so the 200-minute aim is still missed and a 2-core machine would
        need about 140 minutes. The pattern and retention runs take two thirds of it. No fix yet
-       for the rest.
+       for the rest. With the replica read a ``.ci/run`` took 477 CPU minutes on a slower
+       machine, where the commit before it took 439, so the gap has grown.
      - doc/simulation_time.rst; the CPU time printed at the end of every CI run
    * - R17
      - The model fault planted where the model's block runs cannot see it.

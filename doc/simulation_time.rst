@@ -179,6 +179,88 @@ by about 75 minutes, which the pattern and retention runs set, and a machine wit
 need about 140 minutes. A later ``.ci/run`` on a clean clone of commit f5796f8 gave the same
 values in 37.2 minutes and 277 CPU minutes (16,484 s user and 134 s system).
 
+The replica-bitline read
+------------------------
+
+The replica read adds devices to every whole-macro run (the TSEL register, the SAE gate, the
+replica wordline driver, the slice and the 32 devices of the replica column: 4,064 devices
+against 3,957) and three benches of its own. The whole CI run was measured on one machine before
+and after, each ``.ci/run`` on a clean clone with nothing else running, except three profiling runs
+of the pattern deck in the last 15 minutes of the later one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU in all, commit 47a36be
+     - CPU in all, commit 3100d6a
+   * - pattern
+     - 5
+     - 144.4 min
+     - 157.1 min
+   * - retention
+     - 10
+     - 135.6 min
+     - 138.0 min
+   * - access
+     - 10
+     - 78.0 min
+     - 80.1 min
+   * - access_modes (new)
+     - 1
+     - 
+     - 7.4 min
+   * - sleep_entry
+     - 5
+     - 19.2 min
+     - 19.3 min
+   * - power
+     - 1
+     - 8.0 min
+     - 8.2 min
+   * - model
+     - 5
+     - 10.5 min
+     - 8.8 min
+   * - replica (new)
+     - 35
+     - 
+     - 3.4 min
+   * - clamp_startup
+     - 5, then 7
+     - 3.1 min
+     - 4.7 min
+   * - planted faults, wall time on 8 cores
+     - 3, then 4
+     - 115 s
+     - 337 s
+   * - whole run
+     - 
+     - 439 CPU minutes, 57.6 minutes
+     - 477 CPU minutes, 69.7 minutes
+
+The earlier run took 277 CPU minutes and 37.2 minutes on the machine of the runs above, so this
+machine runs the same work about 1.6 times slower, and the unchanged benches (sa_offset, clamp,
+hold_snm) moved by as much. On the same machine the replica read costs 38 CPU minutes (8.7%),
+against the 10 minutes that its plan allowed. The parts are:
+
+- Pattern runs, 13 minutes. A profile of the first 700 ns at tt (``rusage all``) gave 21,233 Newton
+  iterations against 20,420 (4% more) and 32 ms an iteration against 30.5 ms, from the 2.7% more
+  devices and the replica's switching. Holding the input copy's floating source in the slice
+  changed neither.
+- access_modes, 7.4 minutes: the one whole-macro run that the delay-chain mode keeps.
+- Planted faults, about 8 minutes. The detector slip reruns the model at five corners. The
+  delay-chain slip does not fail at tt, where the margin stays at +9 mV, so the model there still
+  runs the transistor access.
+- The replica bench, 3.4 minutes for its 35 runs, and the start-up rows at 1.32 V, -40 C with the
+  tighter tolerances, 1.6 minutes.
+- The model bench fell by 1.7 minutes. Its timing deck now times one read in each mode from an
+  operating point that holds the registers, instead of four 20 ns cycles, and its transistor
+  access at tt runs six cycles instead of eleven: 292 against 458 CPU seconds at tt and 59
+  against 77 at ss, with every time within 1% but the delay-chain SAE at tt (-1.03%, since the
+  gates' inner nodes keep charge from earlier cycles in the long deck).
+
 Cuts tried after the whole run
 ------------------------------
 

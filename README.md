@@ -304,7 +304,7 @@ make pattern
 ```
 
 `make pattern` builds the drawn cells and runs `signoff sim signoff/sonde_ram.toml pattern
---corner tt`, which took 28 CPU minutes on the machine of the last CI run. The unit tests, the layout and its own rule
+--corner tt`, which took 28 to 30 CPU minutes on the machine of the last CI run. The unit tests, the layout and its own rule
 check, both sign-off runs and the list of open items:
 
 ```
@@ -382,40 +382,40 @@ CPU seconds.
 
 ## Simulation time
 
-The whole-macro benches simulate about 3,800 PSP devices and the extracted array's 8,457
+The whole-macro benches simulate about 4,060 PSP devices and the extracted array's 8,546
 capacitors. The runs that judge a function (pattern, retention, sleep entry) take Gear and the
-default trtol, and power takes reltol=2e-3 as well, because it is an average. The access run
-measures a time, so it keeps trtol=1. The decks that start from an operating point hold the low
+default trtol, and power takes reltol=2e-3 as well, because it is an average. The access runs
+measure a time, so they keep trtol=1. The decks that start from an operating point hold the low
 node of every latch with `.ic` (`benches/initial_state.sp`), because a macro left to find its own
 operating point starts its cells metastable and stalls when they resolve. The CPU time of each run
-below is its wall time in the sign-off run of `.ci/run` on a clean clone (8 cores, one ngspice
-thread each):
+below is its wall time in the sign-off run of `.ci/run` on a clean clone of commit 3100d6a (8 cores,
+one ngspice thread each):
 
 | Bench | Runs in CI | CPU a run | CPU in all | Minutes allowed |
 |---|---|---|---|---|
-| pattern (67 cycles) | 5 | 20.0 min | 100.0 min | 45 |
-| retention (2 ms settling, 21 cycles) | 10 | 8.3 min | 83.3 min | 30 |
-| access (11 cycles) | 10 | 4.5 min | 45.2 min | 20 |
-| sleep_entry (8 cycles) | 5 | 2.0 min | 9.8 min | 20 |
-| power (22 cycles) | 1 | 4.9 min | 4.9 min | 20 |
-| model (a command; the transistor access at tt) | 5 | 4.7 min at tt, 25 s elsewhere | 6.4 min | 15 |
-| sa_offset (a command), and its planted fault | 155 and 30 | 2.9 s | 7.6 min | 5 |
-| clamp, clamp_startup | 60, 5 | 6.5 s, 21 s | 8.2 min | 5, 10 |
-| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.4 to 1 s | 3.3 min | 5 |
-| bist (Verilator and Icarus) | 1 | 11 s | 0.2 min | 30 |
-| bist_flow (OpenROAD, on every core) | 1 | 84 s of wall time | | 8 |
+| pattern (67 cycles) | 5 | 31.4 min | 157.1 min | 45 |
+| retention (2 ms settling, 21 cycles) | 10 | 13.8 min | 138.0 min | 30 |
+| access (11 cycles) | 10 | 8.0 min | 80.1 min | 20 |
+| access_modes (10 cycles, ss, 85 C) | 1 | 7.4 min | 7.4 min | 20 |
+| sleep_entry (8 cycles) | 5 | 3.9 min | 19.3 min | 20 |
+| power (22 cycles) | 1 | 8.2 min | 8.2 min | 20 |
+| model (a command; the transistor access at tt) | 5 | 5.3 min at tt, 53 s elsewhere | 8.8 min | 15 |
+| replica (a command) | 35 | 5.8 s | 3.4 min | 5 |
+| sa_offset (a command), and its planted fault | 155 and 30 | 5.2 s | 13.3 min | 5 |
+| clamp, clamp_startup | 60, 7 | 10.5 s, 40 s | 15.2 min | 5, 10 |
+| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.5 to 1.8 s | 5.1 min | 5 |
+| bist (Verilator and Icarus) | 1 | 18 s | 0.3 min | 30 |
+| bist_flow (OpenROAD, on every core) | 1 | 2.5 min of wall time | | 8 |
 
-That `.ci/run` (commit 3853a26) took 36.7 minutes and 275 CPU minutes (16,380 s user and 115 s
-system, from `/usr/bin/time`; it printed 273m0s and 1m55s itself), and both configurations ended
-`SIGNOFF PASS`. The planted faults took 80 s on 8 cores. The run before the model, the self-test
-controller and the flow were added, on commit 640f404, took 33.3 minutes and 248 CPU minutes with
-the same transistor figures; in this one each pattern run took 10% longer and each retention run
-7% longer, with the same figures. This is above the aim of 200 CPU minutes for CI, so a machine
-with only 2 cores would need about 140 minutes, past the 120 after which CI is refused. The
-pattern and retention runs take two thirds of it. `doc/simulation_time.rst` has the measurements
-behind each choice of options and the cuts that were tried and failed. A later `.ci/run` on a
-clean clone of commit f5796f8, whose runner also refuses an `.ic` on a missing node, gave the same
-values in 37.2 minutes and 277 CPU minutes (16,484 s user and 134 s system).
+That `.ci/run` took 69.7 minutes and 477 CPU minutes (28,465 s user and 156 s system, from
+`/usr/bin/time`; it printed 474m25s and 2m36s itself), and both configurations ended
+`SIGNOFF PASS`. The planted faults took 337 s on 8 cores. The machine was slower than the one of
+the earlier runs: a `.ci/run` of commit 47a36be, before the replica read, took 57.6 minutes and 439
+CPU minutes there, against 37.2 minutes and 277 CPU minutes before. On the same machine the replica
+read therefore adds 38 CPU minutes (8.7%), mostly in the pattern runs, the access_modes run and the
+planted faults (`doc/simulation_time.rst`). Both runs are far above the aim of 200 CPU minutes for
+CI, so a machine like this one with only 2 cores would need about 240 minutes, twice the 120
+after which CI is refused. The pattern and retention runs take 62% of it.
 
 ## Ports
 
