@@ -13,7 +13,7 @@ import numpy as np
 
 from sonde import access
 from sonde.latch_noise import SimulationError, filled_deck, run_ngspice
-from sonde.replica import REPLICA_ON_PORTS, TRIP_DECK, TRIP_WAVES, replica_column, trip_point
+from sonde.replica import REPLICA_ON_PORTS, SUPPLIES, TRIP_DECK, TRIP_WAVES, replica_column, trip_point
 from sonde.sa_offset import NetlistError
 from sonde.sequence import BITS, WORDS, Cycle, crossing_ns, load_waves, stimulus, stop_ns
 from sonde.wires import array_wires, deck_values, top_estimates
@@ -93,16 +93,6 @@ MODEL_FIGURES = [f"model_{name}{suffix}{unit}" for suffix, _mode in MODES
 
 SIMULATOR_TIMEOUT_S = 600
 
-# supplies of both block decks, the sense reference as the macro sees it
-SUPPLIES = [
-    "VVDD vdd 0 {vdd}",
-    "VVDDB vddb 0 {vdd}",
-    "",
-    "* sense reference through 1 kOhm of poly, with the macro's decoupling",
-    "VVREF vref_source 0 {vdd-0.12}",
-    "XRVREF vref_source vref 0 rppd w=0.5e-6 l=2e-6",
-    "XCVREF vref 0 cap_cmim w=26u l=26u",
-]
 
 
 @dataclass

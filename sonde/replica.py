@@ -56,6 +56,7 @@ CAPACITANCE_LEVELS = (1.0, 0.95, 0.9, 0.85, 0.8)
 READ_WAVES = ["rwlen", "rwl", "rrwl", "rbl", "rrbl", "det", "sae", "q"]
 TRIP_WAVES = ["rrbl", "det"]
 
+# supplies of the block decks, the sense reference as the macro sees it
 SUPPLIES = [
     "VVDD vdd 0 {vdd}",
     "VVDDB vddb 0 {vdd}",
