@@ -243,7 +243,7 @@ of the pattern deck in the last 15 minutes of the later one:
 The earlier run took 277 CPU minutes and 37.2 minutes on the machine of the runs above, so this
 machine runs the same work about 1.6 times slower, and the unchanged benches (sa_offset, clamp,
 hold_snm) moved by as much. On the same machine the replica read costs 38 CPU minutes (8.7%),
-against the 10 minutes that its plan allowed. The parts are:
+against the 10 minutes budgeted for it. The parts are:
 
 - Pattern runs, 13 minutes. A profile of the first 700 ns at tt (``rusage all``) gave 21,233 Newton
   iterations against 20,420 (4% more) and 32 ms an iteration against 30.5 ms, from the 2.7% more

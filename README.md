@@ -136,10 +136,11 @@ in an unselected row. The replica slice below the column (`cells/sonde_replica_s
 the precharge and sleep discharge of an RBL, a copy of the sense amplifier's input device on RRBL,
 ten read-port gates on RRWL so that it carries the 16 gates of a real wordline, and the detector,
 one inverter whose output DET rises as RRBL falls through its trip point V_M. Six ports discharge
-RRBL six times as fast as one cell discharges its RBL, so SAE follows the wordline by the time a
-0-reading RBL needs to fall about a sixth of V_M's swing, plus the detector and gate delay. Six
+RRBL about six times as fast as one cell discharges its RBL, so when RRBL reaches V_M a 0-reading
+RBL has fallen about a sixth as far, and the detector and SAE gate add the rest of the swing. Six
 ports were chosen because four left the replica mode 0.29 ns later than the delay chain at ss in
-the replica testbench, against a budget of 0.2 ns (doc/design_failures.rst).
+the replica testbench, against a budget of 0.2 ns (see the design failure notes, "Replica mode
+slower than the delay chain at ss").
 
 The replica testbench (`python3 -m sonde.replica`, a sign-off command) simulates this read path on
 its own: the replica column as 16 schematic replica cells, the slice, the SAE gate of the control
@@ -164,8 +165,8 @@ from its driver beside the control block), so it rises from 10 to 90% in 0.16 ns
 0.13 ns for RWL, which delays SAE a little and errs on the safe side. Over 30
 mismatch samples of the replica ports, the detector, the read column and the gates at sf, the fall
 has a mean - 3 sigma of 290 mV, against the 195 mV that a 0 needs. The detector and SAE gate take
-0.18 to 0.41 ns, at the top of the 0.25 to 0.4 ns that the plan allowed at ss, so about two thirds
-of the time from RWL to SAE does not track the cell.
+0.18 to 0.41 ns, just above their budget of 0.4 ns at ss, so about two thirds of the time from RWL
+to SAE does not track the cell.
 
 The access_modes run reads in both modes on the whole macro at ss, 85 C, 1.08 V, with TSEL raised
 in an idle cycle between them. The replica mode reads in 3.282 ns with 404.6 mV of fall at SAE and
@@ -173,8 +174,8 @@ the delay-chain mode in 3.344 ns with 438.6 mV, and all 80 bits read on both sid
 right. At the other corners the model bench compares the modes from its block runs: the delay
 chain leaves 306 mV of fall at ss and 811 mV at ff, the replica 393 to 482 mV at every corner. At ss,
 -40 C the replica mode reads in 3.12 ns, 0.23 ns later than the delay chain did in the macro before
-the replica (2.89 ns), and the model puts its own two modes 0.20 ns apart there. The plan holds the
-0.2 ns budget at ss, 85 C, where the access row is tightest.
+the replica (2.89 ns), and the model puts its own two modes 0.20 ns apart there. The 0.2 ns budget
+is held at ss, 85 C, where the access row is tightest.
 
 ![Fall of a 0-reading RBL at SAE](doc/sense_fall.png)
 
@@ -413,7 +414,7 @@ That `.ci/run` took 69.7 minutes and 477 CPU minutes (28,465 s user and 156 s sy
 the earlier runs: a `.ci/run` of commit 47a36be, before the replica read, took 57.6 minutes and 439
 CPU minutes there, against 37.2 minutes and 277 CPU minutes before. On the same machine the replica
 read therefore adds 38 CPU minutes (8.7%), mostly in the pattern runs, the access_modes run and the
-planted faults (`doc/simulation_time.rst`). Both runs are far above the aim of 200 CPU minutes for
+planted faults (simulation time notes, "The replica-bitline read"). Both runs are far above the aim of 200 CPU minutes for
 CI, so a machine like this one with only 2 cores would need about 240 minutes, twice the 120
 after which CI is refused. The pattern and retention runs take 62% of it.
 
