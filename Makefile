@@ -6,7 +6,7 @@ CONFIG = signoff/sonde_ram.toml
 CONFIGS = signoff/sonde_array.toml signoff/sonde_ram.toml
 CORNER ?= tt
 
-.PHONY: test unit rules signoff pending generated layout crossings pattern bench sa_offset_100 bist bist_flow bist_layout model_random plots clean
+.PHONY: test unit rules signoff pending generated layout crossings pattern bench power_breakdown sa_offset_100 sleep_current sleep_register bist bist_flow bist_layout model_random plots clean
 
 test: unit layout rules signoff pending
 
@@ -34,10 +34,12 @@ generated:
 	$(PYTHON) -m sonde.access stimulus > benches/access_stimulus.sp
 	$(PYTHON) -m sonde.access modes-stimulus > benches/access_modes_stimulus.sp
 	$(PYTHON) -m sonde.power stimulus > benches/power_stimulus.sp
+	$(PYTHON) -m sonde.power breakdown-deck > benches/tran_power_breakdown.sp
 	$(PYTHON) -m sonde.sleep_entry stimulus > benches/sleep_entry_stimulus.sp
 	$(PYTHON) -m sonde.sequence initial > benches/initial_state.sp
 	$(PYTHON) -m sonde.retention stimulus > benches/retention_stimulus.sp
 	$(PYTHON) -m sonde.retention deck > benches/tran_retention.sp
+	$(PYTHON) -m sonde.sleep_current deck > benches/op_sleep_current.sp
 	$(PYTHON) -m sonde.clamp deck > benches/tran_clamp.sp
 	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
 	$(PYTHON) -m sonde.model timing-deck > benches/tran_model_timing.sp
@@ -65,10 +67,28 @@ pattern: layout
 bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Active power split by block, a record kept outside CI (one run, about the power bench's time)
+# The deck carries its own copy of the macro, so it is written again before each run.
+BREAKDOWN_OUT ?= build/power_breakdown
+power_breakdown: layout
+	$(PYTHON) -m sonde.power breakdown-deck > benches/tran_power_breakdown.sp
+	$(PYTHON) -m sonde.power breakdown-config > build/power_breakdown.toml
+	signoff sim build/power_breakdown.toml power_breakdown --corner $(CORNER) --out $(BREAKDOWN_OUT)
+
 # Offset sigma over 100 mismatch samples at the worst corner, a record kept outside CI
 SA_CORNER ?= ff
 sa_offset_100:
 	signoff sim $(CONFIG) sa_offset --corner $(SA_CORNER) --samples 100 -j 2 --out build/sa_offset_100
+
+# Sleep current against temperature at ff, 1.32 V, from the operating point, and its plot
+SLEEP_TEMPS = -40,-15,10,35,60,85
+sleep_current: layout
+	signoff sim $(CONFIG) sleep_current --corner ff --at vdd=1.32 --at temp=$(SLEEP_TEMPS) -j 2 --out build/sleep_current
+	$(PYTHON) -m sonde.sleep_current plot build/sleep_current doc/sleep_current.png
+
+# Sleep register at the five corners, with its setup, hold and 30 mismatch samples, outside CI
+sleep_register:
+	$(PYTHON) -m sonde.sleep_register --out build/sleep_register
 
 # Self-test bench alone, outside signoff
 bist:

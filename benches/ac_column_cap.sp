@@ -14,8 +14,8 @@ VRBL rbl 0 DC {vdd - 0.12} AC 1
 VREFIN ref 0 DC {vdd - 0.12} AC 0
 
 * column with the precharge off and the sense amplifier in reset, connected as in the macro
-XPRE rbl ref vref vdd vss vdd vss sonde_precharge
-XSA rbl ref vss q vdd vss sonde_sense_amp
+XPRE rbl ref vref vdd vss vdd vdd vss sonde_precharge
+XSA rbl ref vss q vdd vdd vss sonde_sense_amp
 XQBUF q_out q vdd vss sg13g2_buf_1
 
 * RBL load with wordlines low and alternate data held

@@ -61,7 +61,7 @@ XLQ14 qload14 q14 vddb 0 sg13g2_buf_1
 XLQ15 qload15 q15 vddb 0 sg13g2_buf_1
 
 .option trtol=1 method=trap klu
-.tran 20p 230n 0 0.5n
+.tran 20p 230n 0 1n
 
 .control
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(xram.rwl0) v(xram.rwl1) v(xram.rwl2) v(xram.rwl3) v(xram.rwl4) v(xram.rwl5) v(xram.rwl6) v(xram.rwl7) v(xram.rwl8) v(xram.rwl9) v(xram.rwl10) v(xram.rwl11) v(xram.rwl12) v(xram.rwl13) v(xram.rwl14) v(xram.rwl15) v(xram.wwl0) v(xram.wwl1) v(xram.wwl2) v(xram.wwl3) v(xram.wwl4) v(xram.wwl5) v(xram.wwl6) v(xram.wwl7) v(xram.wwl8) v(xram.wwl9) v(xram.wwl10) v(xram.wwl11) v(xram.wwl12) v(xram.wwl13) v(xram.wwl14) v(xram.wwl15) v(clk) v(xram.sae) v(xram.rbl0) v(xram.rbl1) v(xram.rbl2) v(xram.rbl3) v(xram.rbl4) v(xram.rbl5) v(xram.rbl6) v(xram.rbl7) v(xram.rbl8) v(xram.rbl9) v(xram.rbl10) v(xram.rbl11) v(xram.rbl12) v(xram.rbl13) v(xram.rbl14) v(xram.rbl15) v(xram.ref0) v(xram.ref1) v(xram.ref2) v(xram.ref3) v(xram.ref4) v(xram.ref5) v(xram.ref6) v(xram.ref7) v(xram.ref8) v(xram.ref9) v(xram.ref10) v(xram.ref11) v(xram.ref12) v(xram.ref13) v(xram.ref14) v(xram.ref15)

@@ -60,9 +60,10 @@ XLQ13 qload13 q13 vddb 0 sg13g2_buf_1
 XLQ14 qload14 q14 vddb 0 sg13g2_buf_1
 XLQ15 qload15 q15 vddb 0 sg13g2_buf_1
 
-* The power is an average, so this run takes the default trtol and a looser reltol, which
-* gave the same power within 0.5%. Gear, since the trapezoidal rule stalled on VREF here.
-.option method=gear klu reltol=2e-3
+* The power is an average, so this run takes the default trtol. Gear with the default reltol,
+* since the trapezoidal rule stalled on VREF here, and so did Gear with reltol=2e-3 once the
+* periphery was on VDDP.
+.option method=gear klu
 .tran 20p 450n 0 1n
 
 * outputs, wordlines and the currents of both sources for sonde.power

@@ -41,8 +41,8 @@ RSAE sae_source sae_in 100
 XSAEBUF sae sae_in vdd vss sg13g2_buf_1
 
 * column under test
-XPRE rbl ref vref pch_b vss vpre vss sonde_precharge
-XSA rbl ref sae q vdd_sa vss sonde_sense_amp
+XPRE rbl ref vref pch_b vss vpre vdd vss sonde_precharge
+XSA rbl ref sae q vdd_sa vdd_sa vss sonde_sense_amp
 XQBUF q_out q vdd vss sg13g2_buf_1
 
 * RBL load: the read ports of 16 cells, wordlines low, alternate data

@@ -16,7 +16,7 @@ XMP y a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3
 XMN y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 .ends sonde_wl_driver_inv
 
-.subckt sonde_wl_driver sel rwlen wwlen rwl wwl vdd vss
+.subckt sonde_wl_driver sel rwlen wwlen clamp rwl wwl vdd vss
 * read wordline
 XNANDR rwl_b sel rwlen vdd vss sonde_wl_driver_nand2
 XINVR rwl rwl_b vdd vss sonde_wl_driver_inv
@@ -24,4 +24,11 @@ XINVR rwl rwl_b vdd vss sonde_wl_driver_inv
 * write wordline
 XNANDW wwl_b sel wwlen vdd vss sonde_wl_driver_nand2
 XINVW wwl wwl_b vdd vss sonde_wl_driver_inv
+
+* wake clamps
+* CLAMP comes from VDD and is high from sleep entry to the first edge after wake. While VDDP
+* rises the NAND output lags it, and without the clamps every wordline rose to 0.2 V at ss,
+* -40 C. 0.5 um holds a wordline near VSS against the 1.5 um pull-up at low gate drive.
+XCLR rwl clamp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XCLW wwl clamp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends sonde_wl_driver

@@ -28,10 +28,10 @@ Block diagram
 
      CLK EN WE A[3:0] SLEEP TSEL             D[15:0]
       |   |  |   |     |     |                  |
-     +v---v--v---v-----v-----v+ WREN_B   +------v--------------+
+     +v---v--v---v-----v-----v+ SLEEP_R  +------v--------------+
      | control: kit flops for |--------->| write driver x16    |
-     | EN WE A D SLEEP TSEL,  |          | (NOR2 pair)         |
-     | enables, SAE source    |          +------+--------------+
+     | EN WE A D TSEL, SAE    |          | (NOR2 pair)         |
+     | source; SLEEP on VDD   |          +------+--------------+
      +-+-----+--------^----^--+                 | WBL, WBLB
        | A   | CLK    |last|DET          +------v--------------+---------+
      +-v---+ | +------+--+ |       RWL   |  8T array 16 x 16   | replica |
@@ -48,7 +48,11 @@ Block diagram
      VDD -+-[PMOS header]-+- VDDA               |    VREF (1 pF MIM)
           +-[stack and    |                     Q[15:0]
           |  follower]----+
-              ^ registered SLEEP
+          +-[hv header, 240 um]--- VDDP: control, delay chain, decoder, wordline
+          |                        and write drivers, sense amplifiers, replica
+          +-[hv header, 40 um]---- VDDPRE: RBL and RRBL precharge, detector
+          +----------------------- sleep control, output latches, precharge N-well
+              ^ registered SLEEP opens all three headers
 
 Pins
 ----
@@ -80,7 +84,7 @@ Pins
      - Read data, held until the next read
    * - SLEEP
      - input
-     - 1 opens the header and blocks every access (retention), registered on CLK like EN
+     - 1 opens the headers and blocks every access (retention), registered on CLK like EN
    * - TSEL
      - input
      - Source of the sense enable, registered on CLK like EN: 0 the replica bitline (normal use),
@@ -131,7 +135,7 @@ decoded, and fall when CLK falls.
    * - First access after wake
      - t_wake
      - 20 ns
-     - One cycle from the edge that registers SLEEP low
+     - One cycle from the edge that registers SLEEP low; the command at that edge is ignored
 
 Read
 ~~~~
@@ -145,10 +149,10 @@ the next read changes it. Sample Q at the rising edge that follows the read.
 Write
 ~~~~~
 
-Set EN = 1, WE = 1, the address A and the data D before the rising edge. The write drivers drive
-every write bitline pair of the word from the registered data for the whole cycle, and the write
-wordline of row A rises once the address has settled. A read of any word may follow in the next
-cycle. Q does not change in a write cycle.
+Set EN = 1, WE = 1, the address A and the data D before the rising edge. Only that edge loads the
+write data registers, and the write drivers hold every write bitline pair at the registered data
+until the next write. The write wordline of row A rises once the address has settled. A read of
+any word may follow in the next cycle. Q does not change in a write cycle.
 
 Idle
 ~~~~
@@ -168,15 +172,25 @@ Sleep and wake
 
 SLEEP is registered at the rising edge like EN. To enter sleep, set SLEEP = 1 with EN = 0 before an
 edge. A write registered at the edge before completes normally. At the edge that registers SLEEP,
-the PMOS header opens, the wordline and sense enables stay low, the read bitlines discharge and the
-write bitlines are held low. VDDA then falls from VDD until the array leakage equals the clamp
-current and stays there, at 0.645 V to 0.968 V over the corners. At -40 C this takes hundreds of
-microseconds. Keep EN = 0 for as long as SLEEP is 1. CLK may keep running or stay low during sleep,
-and Q holds the last read word.
+three headers open: the array's PMOS header, and the thick-oxide headers of the two gated rails
+that feed the periphery (VDDP) and the bitline precharge (VDDPRE). The wordline and sense enables
+stay low, every wordline is clamped to VSS, the read bitlines discharge and the write bitlines are
+held low. VDDP and VDDPRE then collapse, and VDDA falls from VDD until the array leakage equals the
+clamp current and stays there, at 0.645 V to 0.968 V over the corners. At -40 C this takes hundreds
+of microseconds. Keep EN = 0 for as long as SLEEP is 1. CLK may keep running or stay low during
+sleep, and Q holds the last read word, because the output latches stay on VDD.
 
-To wake the macro, set SLEEP = 0 with EN = 0 before an edge. That edge closes the header, and VDDA
-is charged back to VDD. The first read or write may be registered at the next edge, t_wake later.
+What stays on VDD in sleep is small: two SLEEP registers of the project's own low-leakage design,
+the drivers of the header, clamp, discharge, write driver and precharge gates, and the 16 output
+latches. The one gate on VDD whose input comes from VDDP, the precharge driver, takes the
+registered SLEEP as a second input that forces its output.
 
+To wake the macro, set SLEEP = 0 before an edge. That edge closes the headers, VDDA is charged back
+to VDD, and VDDP is within 2% of VDD about 4 ns later at ss, -40 C, 1.08 V. The registers on VDDP
+come up in any state, so a second register of SLEEP holds the read and write enables and the
+wordline clamps through the wake cycle: the command registered at the wake edge is ignored, and the
+first read or write is registered at the next edge, t_wake later. Q keeps the last word read before
+sleep until that read.
 Power-up
 ~~~~~~~~
 
@@ -184,7 +198,8 @@ Power-up in sleep was simulated on the power switch and the extracted array alon
 registered SLEEP rising together from 0 V in 10 us. VDDA is above 0.6 V 1 ms later at every
 corner. It passes 0.6 V within 24 us to 44 us, except at ss, -40 C, where it takes 381 us. The
 macro has no reset, so the registers, the array and Q start unknown. Treat the first edge as a
-wake, with SLEEP = 0 and EN = 0, and write each word before you read it. This sequence from
+wake, with SLEEP = 0 and EN = 0, and write each word before you read it. The late SLEEP register
+then blocks at most the command of that first edge. This sequence from
 power-up has not been simulated on the whole macro.
 
 Operating conditions
@@ -445,6 +460,59 @@ The latch noise figure is an estimate. ngspice has no periodic noise analysis, s
 is loaded by its twin and its ``.noise`` output is integrated from 1 Hz to 100 GHz at each held
 state. The retention current is drawn from VDD through the header and the clamp.
 
+Mismatch raises the retention current, because the array's leakage is exponential in the
+threshold voltage. The clamp testbench (the power switch in sleep with the extracted array as its
+load) gives 246.4 nA at ff, 85 C, 1.32 V, and over 30 mismatch samples of the clamp and the array
+a mean of 296.9 nA and a sigma of 9.4 nA, so mean + 3 sigma is 325.0 nA against the 300 nA of
+the project row ``retention_current_mismatch``, which is not met yet (``signoff sim
+signoff/sonde_ram.toml clamp --corner ff``, at 1.32 V, this branch). The row needs about 227 nA
+nominal, for example VDDA at 1.32 V held within about 20 mV of its level at 1.08 V.
+
+Sleep current
+-------------
+
+A microcontroller sees the sleep current at the macro's supply pins. The retention bench prints it
+from the VDD and VREF sources at the end of its 2 ms settling window with CLK low, split into the
+array's share (through the header and the clamp), the two gated rails' headers and the blocks that
+stay on VDD. The project row ``sleep_current`` holds the total at ff, 85 C, 1.32 V to at most
+400 nA.
+
+.. list-table:: Sleep current at ff, 85 C, 1.32 V
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Part
+     - Periphery on VDD (commit e73d080)
+     - Periphery on VDDP
+   * - Array, through header and clamp
+     - 246.3 nA
+     - 246.3 nA
+   * - Blocks on VDD
+     - 1470.2 nA
+     - 99.9 nA
+   * - Headers of VDDP and VDDPRE, off
+     -
+     - 2.5 nA
+   * - VREF pin
+     - 3.1 nA
+     - 3.1 nA
+   * - Total, VDD and VREF pins
+     - 1719.7 nA
+     - 351.8 nA
+
+Both columns come from the operating point of the sleeping macro in the ``sleep_current`` bench
+(``make sleep_current``), which agrees with the retention run's settled window to 0.1 nA (351.9 nA
+in ``signoff sim signoff/sonde_ram.toml retention --corner ff --at vdd=1.32``). Of the 99.9 nA on
+VDD, the 16 output latches take about 56 nA and the sleep control about 34 nA, in operating points
+of those blocks alone. Each of the two SLEEP registers leaks 3.9 nA against 32 nA for the kit's
+sg13g2_dfrbp_1 (``make sleep_register``).
+VDDP sits at 0.9 mV.
+
+.. figure:: sleep_current.png
+
+   Sleep current and its parts against temperature at ff, 1.32 V (``make sleep_current``, the
+   operating point of the sleeping macro at each temperature).
+
 .. list-table:: Figures at each corner (sonde_ram run)
    :header-rows: 1
 
@@ -490,6 +558,139 @@ state. The retention current is drawn from VDD through the header and the clamp.
      - 5.58 mV
      - 193 mV
      - 99 / 73
+
+
+Active power by block
+---------------------
+
+The active power row averages what VDD and VREF deliver over 20 cycles at 50 MHz, 1.2 V, 27 C,
+in which each word of a fixed pseudo-random sequence is written and then read back. The
+power_breakdown testbench runs the same stimulus on the same macro, but feeds every supply pin of
+each top-level block through a zero-volt source of that block, so each block's energy is what it
+draws from its own supply branch and the blocks add up to the pins. The charge that the array
+draws from VDDA is counted at VDD, because it comes from VDD through the header, so the power
+switch keeps only what it draws itself. You can repeat the split with ``make power_breakdown``
+(about 6 CPU minutes at tt). It is not part of the sign-off run.
+
+.. list-table:: Energy a cycle by block in fJ at tt, 1.2 V, 27 C (power_breakdown testbench)
+   :header-rows: 1
+
+   * - Block
+     - e73d080
+     - aaa1d0b
+     - 1c7620a
+     - 5606b81
+     - Gated periphery
+   * - Control
+     - 1548.3
+     - 1498.7
+     - 1168.7
+     - 1127.1
+     - 944.8
+   * - Sense amplifiers
+     - 650.0
+     - 504.0
+     - 508.4
+     - 511.0
+     - 481.1
+   * - Precharge
+     - 208.3
+     - 197.2
+     - 199.6
+     - 199.4
+     - 191.8
+   * - Write drivers
+     - 366.1
+     - 322.9
+     - 301.7
+     - 191.9
+     - 182.8
+   * - Sleep control (on VDD)
+     -
+     -
+     -
+     -
+     - 97.9
+   * - Wordline drivers
+     - 49.6
+     - 48.8
+     - 48.9
+     - 49.3
+     - 48.0
+   * - Delay chain
+     - 46.7
+     - 46.7
+     - 46.5
+     - 46.5
+     - 45.3
+   * - Replica slice
+     - 52.0
+     - 49.1
+     - 49.2
+     - 49.0
+     - 43.5
+   * - Replica wordline driver
+     - 31.3
+     - 31.2
+     - 31.2
+     - 31.1
+     - 30.6
+   * - Decoder
+     - 15.4
+     - 15.5
+     - 15.4
+     - 16.0
+     - 15.2
+   * - Array, from VDDA and VDD
+     - 14.3
+     - 14.7
+     - 15.4
+     - 13.9
+     - 12.9
+   * - VREF source
+     - 0.8
+     - 0.7
+     - 0.7
+     - 0.7
+     - 0.7
+   * - Power switch
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - VDDP and VDDPRE headers
+     -
+     -
+     -
+     -
+     - -1.9
+   * - Total
+     - 2982.8
+     - 2729.7
+     - 2385.7
+     - 2235.9
+     - 2092.7
+   * - Active power
+     - 149.1 uW
+     - 136.5 uW
+     - 119.3 uW
+     - 111.8 uW
+     - 104.6 uW
+
+The first four columns are commits of the power cut on the macro with its periphery on VDD, each
+adding to the one before. Commit e73d080 is the design before any cut. Commit aaa1d0b sizes the
+sense amplifier, precharge, replica slice and write driver for energy, with the reasons beside each
+device. In 1c7620a the control block's write data registers take their clock from a clock gate that
+EN and WE open, and buf_4 cells drive the internal clock and PCH_B. In 5606b81 the write bitlines
+hold the registered data between writes instead of falling after each one. The last column is this
+version, with the periphery on VDDP and VDDPRE, PCH_B driven from VDD by the sleep control, the
+output latches sized for leakage and the wordline clamps (``make power_breakdown`` on the commit of
+this datasheet). There a write cycle draws 1744 fJ and a read cycle 2441 fJ, and the sense
+amplifiers draw 60 fJ a column in a read. The sleep control's share is almost all the PCH_B
+driver. The headers' small negative share is charge that reaches VDDP through their gate overlap
+from the SLEEP_R driver, which the sleep control counts. The power bench gives 104.63 uW at tt, the
+same total as the split, against the 120 uW of the project row ``active_power_margin``.
 
 Timing modes
 ------------

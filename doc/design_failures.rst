@@ -1,7 +1,5 @@
 Design failures
-===============
-
-Each entry gives what failed in simulation, its cause and the fix. The run that showed it is
+=Each entry gives what failed in simulation, its cause and the fix. The run that showed it is
 named so that it can be repeated.
 
 Transient stalled by metastable latches
@@ -266,3 +264,114 @@ so the start-up run now takes KLU with the tighter abstol and chgtol. Its figure
 corners at 1.08 V are the same to four digits as before (``signoff sim
 signoff/sonde_ram.toml clamp_startup --corner CORNER``), and it gives 0.9117 to 0.9878 V at
 1.32 V, -40 C.
+
+Every write wordline rose at wake with a 240 um periphery header
+----------------------------------------------------------------
+
+The first periphery header was 240 um of sg13_hv_pmos driven by a buf_4. In the retention run at
+ff, 85 C, 1.32 V it charged VDDP so fast at wake that the wordline drivers' NAND outputs lagged it,
+the inverters after them conducted, and all 16 write wordlines rose to 0.134 V, above the 0.1 VDD
+that the wordline check allows. The header is now 120 um, and the sleep driver is a buf_2, whose
+slower edge into the header's gate also softens the inrush.
+
+Operating point of the sleeping macro failed at ss, -40 C
+---------------------------------------------------------
+
+With the periphery on VDDP, the operating point of the sleeping macro (the start of the retention
+run, and of a sleep-wake run since folded into it) failed at ss, -40 C after gmin and source stepping, reporting a singular
+matrix at a register node on VDDP and "timestep too small" on VREF. With the header off, the nodes
+of the collapsed periphery are held only by femtoampere leakage at that corner. The shared
+initial state now also sets VDDP to 0 V for the operating point of a sleeping macro, which is where
+it settles at ff, 85 C (1.6 mV in the retention run), and the operating point then converged at ss.
+Supply-independent bias for the clamp
+-------------------------------------
+
+The bias chain's current doubles from 1.08 V to 1.32 V, so VDDA at ff, 85 C rises from 0.645 V to
+0.773 V and the retention current over 30 mismatch samples reaches 325.0 nA at mean + 3 sigma
+(``signoff sim signoff/sonde_ram.toml clamp --corner ff`` at 1.32 V). Nearly all of the rise comes
+from the stack. With the follower's gate forced, VDDA rose only 8 mV between the supplies. The
+chain was therefore replaced by a current reference in copies of the clamp testbench run by hand
+(ngspice on the testbench's netlist with the extracted array, ff, 85 C, outside signoff). The
+reference is a PMOS mirror, a 1:4 NMOS pair and a long NMOS in the larger device's source as its
+resistor, and a second mirror output feeds the unchanged diode stack.
+
+- A thin-oxide pair sat at a gate voltage near 0 V at ff, 85 C, and the start-up PMOS from VDD to
+  the pair, gated by the follower's gate, carried 3.8 nA at 1.08 V and 9.9 nA at 1.32 V, more
+  than the loop itself.
+- With a thick-oxide pair (sg13_hv_nmos) and a thin-oxide resistor gated by the follower's gate,
+  VDDA was 0.667 V at 1.08 V and 0.680 V at 1.32 V, but the stack took 14 nA and the total was
+  260 nA. A thick-oxide resistor in the same place ran away until the stack reached VDD, because
+  the resistor and the stack close a positive loop.
+- With the resistor gated by the pair's gate, the loop carried 1.56 nA at 1.08 V and 1.70 nA at
+  1.32 V, and VDDA was 0.649 V and 0.670 V with 233.8 nA at 1.32 V. The same loop with a weaker
+  start-up device, fed from the mirror's gate instead of VDD, settled at 0.1 nA with VDDA at
+  0.38 V at 1.08 V. The loop has a second, low operating point, so it was not taken.
+
+The landed chain stays. A reference with a single operating point, a start-up that stops
+conducting once the loop runs, and a bias of about 3 nA in all is still needed, and it must pass
+the start-up runs at ss, -40 C.
+
+
+Sleep register clock to Q over 0.3 ns at ss, -40 C
+--------------------------------------------------
+
+The first sleep register had a slave clocked inverter of 0.3 um devices at 0.13 um and a Q driver
+of 0.4 um NMOS and 0.6 um PMOS at 0.18 um. In its timing bench at ss, -40 C, 1.08 V
+(``benches/tran_sleep_register.sp`` through ``python3 -m sonde.sleep_register``, this branch) Q
+fell 0.331 ns after CLK. The slave rose through two PMOS in series, and the second of them waits for
+CLK_B. The slave PMOS are now 0.7 um at 0.18 um, which drives more and leaks less than 0.3 um at
+0.13 um, the clock inverter's NMOS is 0.5 um and the Q driver 0.6 um NMOS and 0.8 um PMOS. Q now
+falls in 0.255 ns, and the largest leakage at ff, 85 C, 1.32 V went from 3.6 to 3.9 nA.
+
+A 1 read 40 mV low with the precharge on VDDP
+----------------------------------------------
+
+With the RBL precharge on VDDP, the access run at ss, 85 C, 1.08 V read every bit right but left
+a 1 only 39.8 mV above REF at SAE, against the 75 mV that the offset allowance needs. The clock
+tree and the registers on VDDP draw their current at the rising edge, and VDDP fell by 70 to
+180 mV through the 120 um header just as the precharge released, 0.6 ns after CLK. RBL took
+VDDP's level, while REF is precharged from VREF. The RBL and RRBL precharge now has its own gated
+rail behind a 40 um sg13_hv_pmos header, which nothing else loads while CLK is high, and the
+VDDP header is 240 um. The same run then gave 124.2 mV and a read access of 3.55 ns.
+
+Power run stopped on VREF with a looser reltol
+----------------------------------------------
+
+Once the periphery was on VDDP, the power run at tt (Gear, default trtol, reltol=2e-3) stopped at
+391 ns with "timestep too small" on VREF, as the pattern run had at ss on the extracted array. It
+now takes the default reltol, as the pattern and retention runs do.
+Sense amplifier pair of 8 um too close to the typical offset row
+-----------------------------------------------------------------
+
+To cut the energy a read, the input pair was first narrowed from 12 um to 8 um (L 0.2 um), the
+latch NMOS from 3 um to 2 um, the latch PMOS from 1 um to 0.6 um and the output latch to half its
+widths. The offset bench gave 66 fJ a read against 90 fJ, but a sigma of 6.99 mV at tt over 30
+samples, against the 7.5 mV of sa_offset_typical (``signoff sim signoff/sonde_ram.toml sa_offset
+--corner tt``). The pair is now 10 um wide, which gives 6.21 mV at tt and 7.64 mV at ff for 71 fJ a
+read.
+
+Narrower reset devices raised the offset
+----------------------------------------
+
+The four reset PMOS of the sense amplifier were narrowed from 0.5 um to 0.3 um, which takes 13 um
+of gate off SAE. With the 10 um pair and 0.6 um precharge devices the offset sigma rose from 6.21
+mV to 6.58 mV at tt and reached 8.16 mV at ff, while the sense amplifier's own energy fell by less
+than 1 fJ. The reset devices were kept at 0.5 um.
+
+Power split run stopped on VREF
+-------------------------------
+
+The first run of the power split by block with the 8 um pair in the sense amplifiers and the
+replica slice and the clock gate on the write data registers stopped at 360.7 ns, as CLK fell in
+the ninth write, with "timestep too small" on node VREF (``make power_breakdown``, tt). The same
+deck with the 10 um pair and 0.6 um precharge devices, and the plain power bench with them, ran
+through. The cause was not found. The power deck already takes Gear because the trapezoidal rule
+stalled on VREF there.
+
+Power split run on a stale copy of the macro
+--------------------------------------------
+
+The power split deck carries its own copy of the macro's instance lines. A run started after the
+write drivers had been moved from WREN_B to SLEEP_R in ``cells/sonde_ram.sp``, but before the
+deck was written again, gave the previous macro's figures to the last digit. ``make
+power_breakdown`` now writes the deck before each run.

@@ -5,7 +5,8 @@ The plan of sonde-ram was reviewed before any design work by reading and hand ca
 second set of cases was raised against the plan later. A second review round (R7 to R19) looked at
 the landed schematic macro and at the plan for the drawn array, the model and the self-test
 controller. A third round (R20 to R24) looked at the plan for the replica-bitline read and the
-floorplan before they were built. Each finding below is kept with the case that fails, how severe
+floorplan before they were built, and a fourth (R25 to R29) at the sleep current of the whole
+macro and the gated periphery. Each finding below is kept with the case that fails, how severe
 it is, what was done, and the test or run that now covers it. The figures that the runs give are in
 the README.
 
@@ -315,3 +316,54 @@ Findings on the replica-bitline read
        negative. The delay-chain slip stays, caught by the delay-chain mode's read margin.
      - [[fault]] tests/faults/replica_detector_rrwl.patch, fails = "spec:model_read_margin";
        [[fault]] tests/faults/control_sae_early_tap.patch, fails = "spec:model_read_margin_chain"
+   * - R25
+     - What stays on VDD. The control block alone drew 733 nA in sleep, so moving only the
+       column, row and timing blocks would have left 1.10 uA. Moving the registers naively is
+       unsafe: unpowered at wake, EN and WE can come up as 1 while CLK is high, and with the
+       registered SLEEP already low an arbitrary word would take arbitrary data.
+     - high
+     - The EN, WE, A, D and TSEL registers, the clock buffers, the enable gates and the column,
+       row and timing blocks are on VDDP. The SLEEP register, a second register of SLEEP, the
+       sleep and precharge drivers and the output latches stay on VDD. The write drivers take
+       SLEEP_R from VDD in place of WREN_B, so the write bitlines are held low in sleep and while
+       VDDP rises. PCH_B, the one VDD gate with a VDDP input, takes the registered SLEEP as its
+       second input, which forces it high. The late copy holds RDEN, WREN and the wordline clamps
+       until the first CLK edge after wake.
+     - retention run at every corner: at the wake every VDDP register is forced up as a write of
+       word 15 with all ones (1.32 V) or as a read of word 0 (1.08 V); project rows
+       wake_wordlines (at most 0.1 VDD) and wake_q_held, the locked retention_data (256 bits
+       after wake), and wake_write_blocked at ff, 1.32 V with [[fault]]
+       tests/faults/sleep_control_no_late_register.patch; project row sleep_current
+   * - R26
+     - The REF precharge device on VDDP. Its source is VREF, so with its N-well on a collapsed
+       VDDP the source junction is forward biased and VREF delivers hundreds of nanoamperes.
+     - high
+     - The precharge cell's N-well has its own pin, on VDD. PCH_B is driven from VDD and held
+       high in sleep, because a low PCH_B would open the REF device from VREF into the
+       discharged REF node.
+     - retention bench prints the VREF pin current and VDDP in sleep at every corner; the VREF
+       current is part of the sleep_current row
+   * - R27
+     - The retention current over mismatch. The mean over mismatch is about 1.24 times the
+       nominal, so 246 nA nominal gives about 325 nA at mean + 3 sigma, against 300 nA.
+     - medium
+     - The clamp is to hold VDDA at 1.32 V near its 1.08 V level, so the array leaks less at the
+       high supply. See the clamp rows for the figures reached.
+     - project rows on the clamp bench's current at ff, 85 C, 1.32 V over 30 samples and on the
+       total sleep current
+   * - R28
+     - The output inverters on VDD. With their inputs at a collapsed VDDP both drive VDD into the
+       NOR latch, Q and QB go to 0, and at wake the latch settles by mismatch.
+     - medium
+     - The boundary in each column lies at seta and setb. The StrongARM and its output inverters
+       are on VDDP, and only the latch is on VDD, through its own pin (VDDQ).
+     - project row wake_q_held (Q keeps its preset through sleep and the forced wake at every
+       corner and both supplies) and sleep_entry_q_held (Q through a write, sleep entry and wake)
+   * - R29
+     - A thick-oxide array header gains nothing, since the array draws its own leakage at VDDA
+       whichever device feeds it.
+     - low
+     - The array header stays sg13_lv_pmos. The periphery header is sg13_hv_pmos, which leaks
+       0.014 nA/um off at ff, 85 C, 1.32 V against 4.3 nA/um for the lv device.
+     - project row wake_vddp (VDDP within 2% of VDD before the first access edge at ss, -40 C,
+       1.08 V, from a collapsed VDDP in the retention run)

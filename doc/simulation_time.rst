@@ -277,3 +277,280 @@ runs sharing the 8 cores, on the extracted array.
   VDDA 0.7977 V, in 15.1 CPU minutes against 7.7 and 7.8 for the landed options in the two CI runs.
 
 None was taken.
+
+Operating point of the whole-macro decks
+----------------------------------------
+
+The operating point of every whole-macro deck warns of a singular matrix at one cell node of the
+extracted array and then at an inner node of one array device (``xram.xarray.qb_11_7`` and
+``x517`` in the pattern deck at tt on this branch, other cells in other runs). No node floats. A
+scan of the flattened pattern deck finds a DC path from each of its 1,796 nodes to a source
+through channels, junctions, resistors and sources, and the operating point puts every node of
+the array at a rail. The warning comes from the first Newton step, which starts every node
+at 0 V. VDDA starts there too, so the pull-up of each cell's high node has no gate drive and every
+device on that node is off, and the solver meets its first zero pivot at whichever such node the
+ordering of the extracted netlist puts first. The named cell therefore changes from one
+extraction to the next. ngspice then falls back to gmin stepping, which finds the intended state.
+
+This was checked on decks of the extracted array alone, with the low node of each cell held by
+``.ic`` as in ``benches/initial_state.sp``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDA from
+     - Operating point
+   * - an ideal source
+     - 13 Newton iterations
+   * - the 4 um header
+     - gmin stepping, 147 iterations
+   * - the header, with ``.nodeset v(vdda)`` or a ``.nodeset`` of every high node
+     - 14 Newton iterations
+
+In the whole pattern deck the same ``.nodeset`` of VDDA moves the warning to an inner node of a
+sense amplifier's input device, and gmin stepping still takes over (315 iterations against 218),
+so the periphery fails the first Newton step as well. A ``.nodeset`` in place of ``.ic`` left all
+256 cells at their metastable point (0.466 V), as the design failure notes record. Nothing was
+changed, because the warning hides no fault.
+
+The warning costs little, but the operating point does not. It takes 24 CPU seconds of a pattern
+run at tt (218 iterations) and 26 of a sleep entry run, because ngspice rebuilds the row of each
+of the 296 held nodes in every iteration, which makes an iteration cost 111 ms against 29 ms with
+no ``.ic``. Over the 33 whole-macro runs of CI that is about 13 CPU minutes.
+
+Solver trials on a window of the pattern run
+--------------------------------------------
+
+The profile of the landed pattern run (Gear, default trtol and reltol, TMAX 1 ns) gives 20% of its
+time points rejected and 4.2 Newton iterations a point. The trials below change one option each
+and run the pattern deck to 470 ns (23 cycles, the checkerboard written and the first three
+words read, 48 bits) on this branch, by hand with ``rusage all`` after ``run``, one ngspice thread,
+up to seven other simulations on the machine. The edge shift is the largest move of any of the
+output and wordline edges against a run with trtol=1, as a share of the edge's delay from its
+clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options at tt
+     - Transient CPU
+     - Time points (rejected)
+     - Newton iterations
+     - Bits
+     - Largest unselected wordline
+     - Edge shift
+     - At ss
+   * - Gear, trtol=1 (reference)
+     - 710 s
+     - 6,525 (1,593)
+     - 23,551
+     - 48
+     - 22.1 mV
+     - 
+     - not run
+   * - landed: Gear
+     - 389 s
+     - 3,223 (597)
+     - 13,643
+     - 48
+     - 19.8 mV
+     - 10.5 ps (1.9%)
+     - 371 s, 2,965 points (481), 48 bits
+   * - itl4=3, 6 or 20
+     - 383 to 416 s
+     - 3,223 (597)
+     - 13,643
+     - 48
+     - 19.8 mV
+     - as landed
+     - not run
+   * - Gear, maxord=3
+     - 401 s
+     - 3,223 (597)
+     - 13,643
+     - 48
+     - 19.8 mV
+     - as landed
+     - not run
+   * - TMAX 2 ns
+     - 395 s
+     - 3,061 (594)
+     - 13,187
+     - 48
+     - 20.1 mV
+     - as landed
+     - not run
+   * - trapezoidal, xmu=0.3
+     - 269 s
+     - 2,210 (257)
+     - 9,930
+     - 48
+     - 15.2 mV
+     - 130 ps (9.8%)
+     - stopped at 191 ns, "timestep too small" on VREF
+   * - trapezoidal, xmu=0.2
+     - 304 s
+     - 2,160 (259)
+     - 10,598
+     - 48
+     - 15.3 mV
+     - 171 ps (12.7%)
+     - 316 s, 2,125 points (246), 48 bits, 11.1 mV, edge shift 232 ps (12.4%)
+   * - chgtol=1e-13
+     - 248 s
+     - 1,594 (72)
+     - 8,659
+     - 48
+     - 15.6 mV
+     - 511 ps (23%)
+     - not run
+   * - data, address and control edges of 0.2 ns (clock 0.1 ns)
+     - 395 s
+     - 3,177 (589)
+     - 13,479
+     - 48
+     - 19.7 mV
+     - as landed
+     - not run
+
+The iteration limit (itl4) of 3, 6 or 20 gave the same counts to the iteration. A point takes 4.2
+iterations on average, so the limit does not act in these runs at all, and this was not followed
+further. The counts with maxord=3 are the same as well, because ngspice raises the order of Gear
+only from one to two. A TMAX of 2 ns saves 5% of the points, since 11% of the accepted points sit
+at TMAX in the quiet half-cycles, and no measurable CPU. The input edges add about 15 time points
+after each input change, and doubling their rise time saved 1.4% of the points. The trapezoidal
+rule with a low xmu and a looser chgtol take far fewer points, but they move the edges by 10% to
+23% of their delay, where the landed Gear run lies within 2% of the run with trtol=1, and the
+trapezoidal rule with xmu=0.3 stopped at ss. None of these was taken for the pattern run.
+
+The access run's step
+---------------------
+
+The access run measures a time, so it keeps the trapezoidal rule with trtol=1, and trtol sets the
+step wherever the circuit moves. Between the edges TMAX bounds it, so a TMAX of 1 ns in place of
+0.5 ns was run at 1.08 V, 85 C, the whole access deck by hand on this branch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TMAX
+     - CPU
+     - Time points (rejected)
+     - t_access_ns
+     - rbl_fall_mv
+     - Bits
+   * - tt
+     - 0.5 ns
+     - 288 s
+     - 1,920 (548)
+     - 2.6670
+     - 391.46
+     - 80
+   * - tt
+     - 1 ns
+     - 280 s
+     - 1,776 (550)
+     - 2.6678
+     - 391.47
+     - 80
+   * - ss
+     - 0.5 ns
+     - 348 s
+     - 1,956 (555)
+     - 3.2993
+     - 
+     - 80
+   * - ss
+     - 1 ns
+     - 332 s
+     - 1,838 (556)
+     - 3.2993
+     - 
+     - 80
+
+The access time moves by 0.03% at tt and not at all at ss, and the last of the four timed reads
+by 0.3% at ss. The access deck (``benches/tran_access.sp``) therefore takes TMAX 1 ns, which saves
+6 to 8% of its time points and 3 to 5% of its CPU, about 3 CPU minutes over the ten runs of CI.
+The model bench runs the same deck at tt for its transistor access. The access_modes deck keeps
+0.5 ns, since it was not run.
+
+Clock breakpoints of the retention run
+--------------------------------------
+
+The retention run at tt, 1.08 V (the landed deck by hand on this branch) takes 35 CPU seconds for
+its operating point in sleep (339 iterations), 7 s for the 2 ms settling window (122 time points)
+and 22 s for each of its 21 cycles (175 time points a cycle), against 17 s and 112 points a cycle
+in the pattern run. The settling window is therefore cheap, and the cycles set the cost. The clock
+source carries a point every nanosecond while the cycles run, to bound the step as a TMAX of 1 ns
+would, but each point is a breakpoint, and after a breakpoint ngspice restarts at first order with
+a tenth of the last step. A quiet nanosecond then takes four or five time points instead of one.
+
+With a point every 2 ns instead, the step grows back from each restart over two nanoseconds, so a
+quiet span takes about half the points. The largest step while the cycles run was 1.05 ns,
+against 0.53 ns with a point every nanosecond, so the run is bounded about as the pattern run is
+by its TMAX of 1 ns. The whole retention run was run both ways by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Clock point every
+     - CPU
+     - Time points (rejected)
+     - Newton iterations
+     - Figures
+   * - tt, 1.32 V
+     - 1 ns (landed)
+     - 578 s
+     - 4,142 (799)
+     - 17,867
+     - VDDA 0.9352 V, 4.439 nA, 256 bits, largest unselected wordline 30.8 mV
+   * - tt, 1.32 V
+     - 2 ns
+     - 538 s
+     - 3,289 (825)
+     - 16,270
+     - the same to the last digit printed
+   * - ss, 1.08 V
+     - 2 ns
+     - 542 s
+     - 3,134 (595)
+     - 15,645
+     - VDDA 0.7977 V, 0.081 nA, 256 bits, 20.0 mV, the VDDA of the landed run in the CI run
+
+It saves 21% of the time points and 7% of the CPU at tt, and it was taken
+(``sonde/retention.py``, ``STEP_NS = 2.0``).
+
+Sleep entry folded into retention
+---------------------------------
+
+The sleep entry run could become the first cycles of the retention run: start awake, write the
+word, register SLEEP, settle for 2 ms and wake, and read the word back among the 16 reads. The
+retention run would grow by the idle cycle, the write and the cycle that registers SLEEP, and it
+runs ten times where sleep entry runs five. Measured at tt on this machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Operating point
+     - CPU a cycle
+     - Whole run
+   * - sleep_entry (8.5 cycles, Gear, reltol=2e-3)
+     - 26 s
+     - 10.5 s
+     - 123 s
+   * - retention, each supply (21 cycles after 2 ms)
+     - 35 s
+     - 22 s
+     - about 510 s
+
+Dropping the five sleep entry runs saves 5 x 123 = 615 s. Three more retention cycles cost
+10 x 3 x 22 = 660 s, or 612 s with a clock point every 2 ns, and two more (no idle cycle after
+the operating point) cost 440 s. The fold therefore ranges from a loss of 45 s to a saving of
+175 s at tt, at most about 5 CPU minutes in CI, because a retention cycle costs twice a sleep entry cycle and the
+retention run is made at both supplies. Its gain would be coverage (the word written before
+sleep then survives the whole 2 ms at both supplies), not CPU. A folded run must also settle
+VDDA from VDD instead of from its operating point, which costs little, since the 2 ms window takes
+122 time points. The fold was not made, since it saves at most 5 CPU minutes.

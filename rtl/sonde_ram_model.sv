@@ -45,6 +45,11 @@ module sonde_ram_model #(
     logic [BITS-1:0] memory [WORDS];
     logic tsel_q;
 
+    // Late SLEEP register on VDD. It holds the enables low through the cycle after wake, while the
+    // registers on the gated periphery supply capture their first command. Taken as cleared at
+    // power-up; the datasheet asks for one cycle with EN low before the first access.
+    logic sleep_late = 1'b0;
+
     // figures of the last read, for benches
     real read_margin_v;
     real access_ns;
@@ -82,19 +87,21 @@ module sonde_ram_model #(
 
     // TSEL register, clocked in every cycle like SLEEP's
     always @(posedge CLK) tsel_q <= TSEL;
+    always @(posedge CLK) sleep_late <= SLEEP;
 
     logic [BITS-1:0] q_next;
     real q_delay_ns [BITS];
     event read_started;
 
-    // access at each rising edge; SLEEP is registered like EN and blocks the access
+    // access at each rising edge; SLEEP is registered like EN and blocks the access, and so does
+    // the SLEEP of the edge before
     always @(posedge CLK) begin
-        if (EN === 1'b1 && SLEEP === 1'b0 && WE === 1'b1) begin
+        if (EN === 1'b1 && SLEEP === 1'b0 && sleep_late === 1'b0 && WE === 1'b1) begin
             memory[A] <= D;
-        end else if (EN === 1'b1 && SLEEP === 1'b0 && WE === 1'b0) begin
+        end else if (EN === 1'b1 && SLEEP === 1'b0 && sleep_late === 1'b0 && WE === 1'b0) begin
             read(memory[A]);
             -> read_started;
-        end else if (EN !== 1'b0 && SLEEP !== 1'b1) begin
+        end else if (EN !== 1'b0 && SLEEP !== 1'b1 && sleep_late !== 1'b1) begin
             // an unknown command may have written or read any word
             for (int word = 0; word < WORDS; word++) memory[word] <= 'x;
             Q <= 'x;

@@ -192,12 +192,15 @@ def settled(folder):
         return 1
     print(f"clamp: every cell node within {100 * RAIL_SHARE:.0f}% of its rail")
 
-    # The source reports the current flowing into its positive node, so its sign is turned
+    # Average the retention current over the settled half
+    # Only the power switch draws from VDD here, since the array's replica supply is tied to VSS,
+    # so this is the sum that the whole-macro retention bench takes from the switch's VDD
+    # terminals. The source reports the current into its positive node, so its sign is turned.
     second_half = time >= 0.5 * stop
     current = -float(trapezoid(waves["i_vdd"][second_half], time[second_half])
                       / (time[second_half][-1] - time[second_half][0]))
     print(f"vdda_v = {vdda:.4f}")
-    print(f"i_vdd_na = {1e9 * current:.3f}")
+    print(f"i_retention_na = {1e9 * current:.3f}")
     return 0
 
 

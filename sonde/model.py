@@ -62,7 +62,6 @@ SAE_TOLERANCE_NS = 1e-3
 TOP_WIRES = {
     "c_sae_wire": "sae",
     "c_pch_wire": "pch_b",
-    "c_wren_wire": "wren_b",
     "c_sleep_wire": "sleep_r",
     "c_rwlen_wire": "rwlen",
     "c_wwlen_wire": "wwlen",
@@ -142,13 +141,16 @@ def register_states():
     set, since the operating point at ss then took 220 Newton iterations against 340 with the low
     node held alone. TSEL follows the mode parameter.
     """
-    levels = {"en": "{vdd}", "we": "0", "sleep": "0"}
+    levels = {"en": "{vdd}", "we": "0"}
     levels.update({f"a{bit}": "{vdd}" if FIRST_ROW >> bit & 1 else "0" for bit in range(4)})
     levels.update({f"d{bit}": "0" for bit in range(BITS)})
     levels["tsel"] = "{chain*vdd}"
     complement = {"{vdd}": "0", "0": "{vdd}", "{chain*vdd}": "{vdd-chain*vdd}"}
-    return [f".ic v(xcontrol.xf{name}.net5)={level} v(xcontrol.xf{name}.net2)={complement[level]}"
-            for name, level in levels.items()]
+    lines = [f".ic v(xcontrol.xf{name}.net5)={level} v(xcontrol.xf{name}.net2)={complement[level]}"
+             for name, level in levels.items()]
+    for name, output in (("sleep", "sleep_q"), ("sleeplate", "sleep_late")):
+        lines.append(f".ic v(xsleep.{output})=0 v(xsleep.xf{name}.slave)={{vdd}}")
+    return lines
 
 
 def timing_deck():
@@ -189,31 +191,32 @@ def timing_deck():
     lines += [
         "",
         "* control, delay chain and decoder as in the macro",
-        "XCONTROL clk en we sleep tsel a0 a1 a2 a3",
+        "XSLEEP clk sleep clk_int sleep_r hold pch_b vdd 0 sonde_sleep_control",
+        "XCONTROL clk en we tsel a0 a1 a2 a3",
         f"+ {data}",
         "+ early late det clk_chain",
         "+ ra0 ra0_b ra1 ra1_b ra2 ra2_b ra3 ra3_b",
         f"+ {dq}",
         f"+ {dq_b}",
-        "+ wren_b rwlen wwlen sae pch_b sleep_r vdd 0 sonde_control",
+        "+ hold rwlen wwlen sae clk_int vdd 0 sonde_control",
         "XCHAIN clk_chain early late vdd 0 sonde_delay_chain",
         f"XDECODER ra0 ra0_b ra1 ra1_b ra2 ra2_b ra3 ra3_b {selects}",
         "+ low_b0 low_b1 low_b2 low_b3 high_b0 high_b1 high_b2 high_b3 vdd 0 sonde_decoder",
         "",
         "* wordline drivers",
     ]
-    lines += [f"XWL{row} sel{row} rwlen wwlen rwl{row} wwl{row} vdd 0 sonde_wl_driver" for row in range(WORDS)]
+    lines += [f"XWL{row} sel{row} rwlen wwlen hold rwl{row} wwl{row} vdd 0 sonde_wl_driver" for row in range(WORDS)]
     lines += [
         "",
         f"* replica wordline driver, replica column with {REPLICA_ON_PORTS} ports on RRWL, and its slice",
-        "XWLREPLICA vdd rwlen 0 rrwl wwl_replica vdd 0 sonde_wl_driver",
+        "XWLREPLICA vdd rwlen 0 hold rrwl wwl_replica vdd 0 sonde_wl_driver",
         *replica_column("rrwl"),
         "XREPLICA rrbl rrwl pch_b sleep_r det vdd 0 sonde_replica_slice",
     ]
     lines += ["", "* read columns, loading SAE and PCH_B as in the macro"]
     for column in range(BITS):
-        lines.append(f"XPCH{column} rbl{column} ref{column} vref pch_b sleep_r vdd 0 sonde_precharge")
-        lines.append(f"XSA{column} rbl{column} ref{column} sae q{column} vdd 0 sonde_sense_amp")
+        lines.append(f"XPCH{column} rbl{column} ref{column} vref pch_b sleep_r vdd vdd 0 sonde_precharge")
+        lines.append(f"XSA{column} rbl{column} ref{column} sae q{column} vdd vdd 0 sonde_sense_amp")
         lines.append(f"XLQ{column} qload{column} q{column} vddb 0 sg13g2_buf_1")
     lines += ["", f"* row {TIMED_ROW}, alternate data, as the load on its wordlines"]
     for column in range(BITS):
@@ -287,7 +290,7 @@ def column_deck():
         "",
         "* read column: the selected cell holds 0 and discharges RBL, its sense amplifier stays in reset",
         "* The ammeter carries the read port's current alone.",
-        f"XWL sel rwlen 0 rwl wwl vdd 0 sonde_wl_driver",
+        f"XWL sel rwlen 0 0 rwl wwl vdd 0 sonde_wl_driver",
         "CRWLWIRE rwl 0 {c_rwl_wire}",
         "VIREAD rbl rbl_read 0",
         "XREAD rbl_read rwl 0 0 wwl q_read qb_read vdd 0 sonde_bitcell",
@@ -298,15 +301,15 @@ def column_deck():
     for column in range(1, BITS):
         lines.append(f"XROW{column} vdd rwl 0 0 wwl q_row{column} qb_row{column} vdd 0 sonde_bitcell")
     lines += [
-        "XPRE rbl ref vref pch_b 0 vdd 0 sonde_precharge",
-        "XSA rbl ref sae_off q vdd 0 sonde_sense_amp",
+        "XPRE rbl ref vref pch_b 0 vdd vdd 0 sonde_precharge",
+        "XSA rbl ref sae_off q vdd vdd 0 sonde_sense_amp",
         "XLQ qload q vddb 0 sg13g2_buf_1",
         "CRBLWIRE rbl 0 {c_rbl_wire}",
         "CREFWIRE ref 0 {c_ref_wire}",
         "",
         f"* replica column: its {REPLICA_ON_PORTS} ports on RRWL discharge RRBL through one ammeter, and the",
         "* SAE gate loads the detector as in the control block",
-        "XWLREPLICA vdd rwlen 0 rrwl wwl_replica vdd 0 sonde_wl_driver",
+        "XWLREPLICA vdd rwlen 0 0 rrwl wwl_replica vdd 0 sonde_wl_driver",
         "CRRWLWIRE rrwl 0 {c_rrwl_wire}",
         "XCRRWL rrwl 0 cparasitic c={c_rrwl_route}",
         "VIREPLICA rrbl rrbl_ports 0",
@@ -328,8 +331,8 @@ def column_deck():
             "",
             f"* sense amplifier with RBL {dv * 1e3:.0f} mV {'above' if high else 'below'} REF, its column idle",
             f"VPRE_{name} vpre_{name} 0 {{vdd - {REFERENCE_DROP_V} {sign} {dv}}}",
-            f"XPRE_{name} rbl_{name} ref_{name} vref pch_b 0 vpre_{name} 0 sonde_precharge",
-            f"XSA_{name} rbl_{name} ref_{name} sae q_{name} vdd 0 sonde_sense_amp",
+            f"XPRE_{name} rbl_{name} ref_{name} vref pch_b 0 vpre_{name} vdd 0 sonde_precharge",
+            f"XSA_{name} rbl_{name} ref_{name} sae q_{name} vdd vdd 0 sonde_sense_amp",
             f"XLQ_{name} qload_{name} q_{name} vddb 0 sg13g2_buf_1",
             f"CRBL_{name} rbl_{name} 0 {{c_rbl_wire}}",
             f"CREF_{name} ref_{name} 0 {{c_ref_wire}}",

@@ -10,7 +10,7 @@ from sonde.pattern import checkerboard
 from scipy.integrate import trapezoid
 
 from sonde.sequence import (BITS, OUTPUTS, SAMPLE_NS, WORDLINES, WORDS, Cycle, bits_ok, check_span, edge_ns,
-                            initial_state, load_waves, logic_level, sample, stimulus, stop_ns,
+                            initial_state, load_waves, logic_level, sample, seconds, stimulus, stop_ns,
                             wordline_faults)
 from sonde.settle import movement_over_last_time_constant
 
@@ -22,18 +22,37 @@ SETTLED_MV = 2.0
 SETTLE_NS = 2.0e6
 SLEEP_CYCLES = 3
 
-# Largest time step while the clock runs, set by clock breakpoints since TMAX serves the settling
-STEP_NS = 1.0
+# Clock breakpoints while the clock runs, since TMAX serves the settling. ngspice restarts at a
+# tenth of its step after each breakpoint, so points every 2 ns bound the step near 1 ns, as the
+# pattern run's TMAX does, with fewer points than every 1 ns.
+STEP_NS = 2.0
 
 # Q holds this value, set by the operating point, until the first read after wake
 Q_PRESET = 0x3C3C
 
-POWER_SWITCH = Path(__file__).resolve().parents[1] / "cells" / "sonde_power_switch.sp"
+# VDDP must be this close to VDD before the first access edge after wake
+VDDP_READY = 0.98
+
+# The registers on VDDP come up in any state at wake. The run forces them up as a write of word 15
+# with every bit 1 at supplies above this one, and as a read of word 0 at the others, through
+# switches on both latches of each register that open before CLK falls.
+WRITE_STATE_ABOVE_V = 1.2
+REGISTERS = ["en", "we", "tsel"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(BITS)]
+WRITE_STATE = {name: 1 for name in REGISTERS}
+READ_STATE = {name: int(name == "en") for name in REGISTERS}
+FORCE_NS = 8.0
+
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+POWER_SWITCH = CELLS / "sonde_power_switch.sp"
 TERMINAL_CURRENTS = {"d": "ide", "g": "ige", "s": "ise", "b": "ibe"}
 
+# Instances of the array's power switch and of the gated rails' headers in the macro
+ARRAY_SWITCH = "xpower"
+GATED_HEADERS = {"xheader": "sonde_periphery_header", "xheaderpre": "sonde_precharge_header"}
 
-def supply_terminals(path=POWER_SWITCH):
-    """Every device terminal of the power switch on VDD, as (device, model, current name)."""
+
+def supply_terminals(path=POWER_SWITCH, subckt="sonde_power_switch"):
+    """Every device terminal of a power switch on VDD, as (device, model, current name)."""
     terminals = []
     inside = False
     for line in Path(path).read_text().splitlines():
@@ -41,7 +60,7 @@ def supply_terminals(path=POWER_SWITCH):
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
-            inside = words[1] == "sonde_power_switch"
+            inside = words[1] == subckt
             continue
         if words[0].lower() == ".ends":
             inside = False
@@ -66,8 +85,21 @@ def supply_current(terminal_current, model):
     return -terminal_current if "pmos" in model else terminal_current
 
 
-def terminal_vector(device, model, current):
-    return f"@n.xram.xpower.{device}.n{model}[{current}]"
+def terminal_vector(device, model, current, instance=ARRAY_SWITCH):
+    return f"@n.xram.{instance}.{device}.n{model}[{current}]"
+
+
+def header_terminals():
+    return [(device, model, current, instance) for instance, cell in GATED_HEADERS.items()
+            for device, model, current in supply_terminals(CELLS / f"{cell}.sp", cell)]
+
+
+def array_terminals():
+    return [(device, model, current, ARRAY_SWITCH) for device, model, current in supply_terminals()]
+
+
+def terminal_names(terminals):
+    return [f"{instance}_{device}_{current}" for device, _, current, instance in terminals]
 
 
 def retention_sequence():
@@ -88,6 +120,34 @@ def check_ns(cycles):
     return edge_ns(wake_cycle(cycles), SETTLE_NS) - 1.0
 
 
+def forcing(cycles):
+    """Switches that set every VDDP register's master and slave latches while VDDP comes up.
+
+    In sg13g2_dfrbp_1 the slave latch holds Q on net5, and the master's node net6 holds the
+    complement while CLK is high, when the slave follows it.
+    """
+    start = edge_ns(wake_cycle(cycles), SETTLE_NS)
+    lines = [".model force_switch sw vt=0.5 vh=0.05 ron=1k roff=1e12"]
+    for name, level, states in (("write", f"{{vdd>{WRITE_STATE_ABOVE_V}?vdd:0}}", WRITE_STATE),
+                                ("read", f"{{vdd>{WRITE_STATE_ABOVE_V}?0:vdd}}", READ_STATE)):
+        lines.append(f"VFORCE{name.upper()} force_{name} 0 PWL(0 0 {seconds(start)} 0 {seconds(start + 0.1)} {level} "
+                     f"{seconds(start + FORCE_NS)} {level} {seconds(start + FORCE_NS + 0.1)} 0)")
+        for register, state in states.items():
+            flop = f"xram.xcontrol.xf{register}"
+            slave, master = ("xram.vddp", "0") if state else ("0", "xram.vddp")
+            lines.append(f"SQ{name.upper()}{register.upper()} {flop}.net5 {slave} force_{name} 0 force_switch")
+            lines.append(f"SM{name.upper()}{register.upper()} {flop}.net6 {master} force_{name} 0 force_switch")
+    return lines
+
+
+def first_above(time, wave, level, start_ns):
+    """Time after start_ns at which the wave first reaches level, or None."""
+    for index in range(len(time)):
+        if time[index] >= start_ns * 1e-9 and wave[index] >= level:
+            return time[index] * 1e9 - start_ns
+    return None
+
+
 def stored_bit(row, column):
     return checkerboard(row) >> column & 1
 
@@ -101,8 +161,8 @@ def cell_nodes():
 def deck():
     cycles = retention_sequence()
     stop = stop_ns(cycles, SETTLE_NS)
-    waves = ["v(clk)", "v(xram.vdda)"] + [f"v({name})" for name in OUTPUTS] + [
-        f"v(xram.{name})" for name in WORDLINES] + [terminal_vector(*item) for item in supply_terminals()]
+    waves = ["v(clk)", "v(xram.vdda)", "v(xram.vddp)", "i(vvdd)", "i(vvref)"] + [f"v({name})" for name in OUTPUTS] + [
+        f"v(xram.{name})" for name in WORDLINES] + [terminal_vector(*item) for item in array_terminals() + header_terminals()]
     cells = [node for _, _, true, complement in cell_nodes() for node in (true, complement)]
 
     lines = [
@@ -134,6 +194,8 @@ def deck():
         "* output loads",
     ]
     lines += [f"XLQ{i} qload{i} q{i} vddb 0 sg13g2_buf_1" for i in range(BITS)]
+    lines += ["", "* registers on VDDP forced at wake, as a write at the high supply and as a read at the low one"]
+    lines += forcing(cycles)
 
     # The operating point is the sleeping macro holding its pattern, so VDDA starts settled
     lines += ["", "* sleeping macro with a stored checkerboard"]
@@ -196,8 +258,8 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     cycles = retention_sequence()
-    terminals = supply_terminals()
-    names = ["clk", "vdda"] + OUTPUTS + WORDLINES + [f"{device}_{current}" for device, _, current in terminals]
+    array, header = array_terminals(), header_terminals()
+    names = ["clk", "vdda", "vddp", "i_vdd", "i_vref"] + OUTPUTS + WORDLINES + terminal_names(array + header)
     print(f"retention: reading {folder / WAVE_FILE}")
     time, waves = load_waves(folder / WAVE_FILE, names)
     check_span(time, cycles, SETTLE_NS)
@@ -213,12 +275,27 @@ def main():
         print(f"retention: VDDA still moves more than {SETTLED_MV} mV, so no figure is given")
         return 1
 
-    # Supply current at the end of the quiet window
+    # Supply currents at the end of the quiet window
     quiet = (time >= 0.9 * settle_end) & (time <= settle_end)
     if np.count_nonzero(quiet) < 2:
         raise ValueError("too few samples at the end of the settling window")
-    current = sum(supply_current(waves[f"{device}_{name}"], model) for device, model, name in terminals)
-    retention_current = float(trapezoid(current[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0]))
+
+    def quiet_average(wave):
+        return float(trapezoid(wave[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0]))
+
+    def through(terminals):
+        return quiet_average(sum(supply_current(waves[name], model)
+                                 for name, (_, model, _, _) in zip(terminal_names(terminals), terminals)))
+
+    retention_current = through(array)
+    header_current = through(header)
+    vdd_current = -quiet_average(waves["i_vdd"])
+    vref_current = -quiet_average(waves["i_vref"])
+    vddp_sleep = quiet_average(waves["vddp"])
+    print(f"retention: in sleep, VDD pin {1e9 * vdd_current:.2f} nA (array {1e9 * retention_current:.2f} nA, "
+          f"VDDP and precharge headers {1e9 * header_current:.2f} nA, blocks on VDD "
+          f"{1e9 * (vdd_current - retention_current - header_current):.2f} nA), VREF pin {1e9 * vref_current:.2f} nA, "
+          f"VDDP at {1e3 * vddp_sleep:.1f} mV")
 
     # Supply while the clock runs in sleep
     wake = edge_ns(wake_cycle(cycles), SETTLE_NS)
@@ -226,18 +303,39 @@ def main():
     vdda_clocked = float(np.min(waves["vdda"][asleep]))
     print(f"vddarray_v = {min(vdda_settled, vdda_clocked):.4f}")
     print(f"i_retention_na = {1e9 * retention_current:.3f}")
+    print(f"i_sleep_total_na = {1e9 * (vdd_current + vref_current):.3f}")
+    print(f"i_sleep_vdd_blocks_na = {1e9 * (vdd_current - retention_current - header_current):.3f}")
+    print(f"i_sleep_headers_na = {1e9 * header_current:.3f}")
+    print(f"i_sleep_vref_na = {1e9 * vref_current:.3f}")
+    print(f"vddp_sleep_v = {vddp_sleep:.4f}")
+
+    # VDDP from collapse to the first access edge, one cycle after the wake edge
+    settled = first_above(time, waves["vddp"], VDDP_READY * vdd, wake)
+    vddp_ratio = sample(time, waves["vddp"], edge_ns(wake_cycle(cycles) + 1, SETTLE_NS) - 0.05) / vdd
+    state = "a write of word 15" if vdd > WRITE_STATE_ABOVE_V else "a read of word 0"
+    print(f"retention: VDDP registers forced up as {state}; VDDP within {100 * (1 - VDDP_READY):g}% of VDD "
+          + (f"{settled:.2f} ns after the wake edge" if settled is not None else "never"))
+    print(f"vddp_ratio = {vddp_ratio:.4f}")
+    if settled is not None:
+        print(f"vddp_wake_ns = {settled:.3f}")
 
     faults, largest = wordline_faults(time, waves, cycles, vdd, SETTLE_NS)
     print(f"largest_unselected_wordline_v = {largest:.4f}")
+    print(f"largest_wordline_ratio = {largest / vdd:.4f}")
 
     vdda_check = sample(time, waves["vdda"], check_ns(cycles))
     faults += cell_faults(load_cells(folder / CELL_FILE), vdda_check)
 
-    for index in range(wake_cycle(cycles) + 1):
-        for bit in range(BITS):
-            level = logic_level(sample(time, waves[f"q{bit}"], edge_ns(index, SETTLE_NS) + SAMPLE_NS), vdd)
+    # Q keeps its preset through sleep and the wake cycle
+    held = 0
+    for bit in range(BITS):
+        levels = [logic_level(sample(time, waves[f"q{bit}"], edge_ns(index, SETTLE_NS) + SAMPLE_NS), vdd)
+                  for index in range(wake_cycle(cycles) + 1)]
+        held += all(level == (Q_PRESET >> bit & 1) for level in levels)
+        for index, level in enumerate(levels):
             if level != (Q_PRESET >> bit & 1):
                 faults.append(f"cycle {index}: q{bit} lost its value in sleep or wake")
+    print(f"q_held_bits = {held}")
     if faults:
         print(f"retention: {len(faults)} faults, so no bits_ok is given")
         for fault in faults[:20]:

@@ -218,7 +218,16 @@ def initial_state(stored=lambda row, column: 0, asleep=False, outputs=0, chain=F
     registers = ["en", "we", "a0", "a1", "a2", "a3"] + [f"d{bit}" for bit in range(BITS)]
     for name in registers:
         lines.append(f".ic v(xram.xcontrol.xf{name}.net5)=0")
-    lines.append(f".ic v(xram.xcontrol.xfsleep.{'net2' if asleep else 'net5'})=0")
+    # The sleep registers hold the complement of Q on their slave node
+    for name, output in (("xfsleep", "sleep_q"), ("xfsleeplate", "sleep_late")):
+        lines.append(f".ic v(xram.xsleep.{name}.slave)=0" if asleep else f".ic v(xram.xsleep.{output})=0")
+
+    # Hold the collapsed periphery supply too, since at ss, -40 C its nodes are defined only by
+    # femtoampere leakage and the operating point of the sleeping macro failed without it
+    if asleep:
+        lines.append("")
+        lines.append("* periphery supply, collapsed")
+        lines.append(".ic v(xram.vddp)=0")
     lines.append(f".ic v(xram.xcontrol.xftsel.{'net2' if chain else 'net5'})=0")
     return lines
 

@@ -4,12 +4,15 @@ import os
 import sys
 from pathlib import Path
 
-from sonde.sequence import (BITS, OUTPUTS, WORDLINES, Cycle, bits_ok, check_span, load_waves, stimulus,
-                            wordline_faults)
+from sonde.sequence import (BITS, OUTPUTS, SAMPLE_NS, WORDLINES, Cycle, bits_ok, check_span, edge_ns, load_waves,
+                            logic_level, sample, stimulus, wordline_faults)
 
 WAVE_FILE = "sleep_entry.dat"
 ADDRESS = 3
 WORD = 0x5AA5
+
+# Q starts low from the operating point (the shared initial state)
+Q_START = 0x0000
 
 
 def sleep_entry_sequence():
@@ -41,6 +44,15 @@ def main():
         for fault in faults[:20]:
             print(f"  {fault}")
         return 1
+
+    # Q keeps its start value through the write, sleep entry, sleep and wake, up to the read
+    first_read = next(index for index, cycle in enumerate(cycles) if cycle.operation == "read")
+    held = 0
+    for bit in range(BITS):
+        levels = [logic_level(sample(time, waves[f"q{bit}"], edge_ns(index) + SAMPLE_NS), vdd)
+                  for index in range(first_read)]
+        held += all(level == (Q_START >> bit & 1) for level in levels)
+    print(f"q_held_bits = {held}")
 
     print(f"sleep_entry: word {ADDRESS} written with {WORD:#06x}, SLEEP registered on the next edge, then woken and read")
     print(f"bits_ok = {bits_ok(time, waves, cycles, vdd)}")

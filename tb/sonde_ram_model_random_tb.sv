@@ -37,6 +37,7 @@ module sonde_ram_model_random_tb;
     int reads = 0;
     int checked = 0;
     int sleeps = 0;
+    int wakes = 0;
     int idles = 0;
     int mode_changes = 0;
     int chain_reads = 0;
@@ -46,9 +47,18 @@ module sonde_ram_model_random_tb;
     always #(CYCLE_NS / 2) clk = ~clk;
 
     task automatic choose();
+        logic waking;
+        waking = sleep;
         choice = $unsigned($random(seed)) % 16;
         sleep = 1'b0;
-        if (choice < 7) begin
+        if (waking) begin
+            // the wake cycle, with a write that the late SLEEP register must block
+            en = 1'b1;
+            we = 1'b1;
+            address = $random(seed);
+            data = $random(seed);
+            wakes++;
+        end else if (choice < 7) begin
             en = 1'b1;
             we = 1'b0;
             address = $random(seed);
@@ -80,7 +90,7 @@ module sonde_ram_model_random_tb;
             data = $random(seed);
             sleeps++;
         end
-        read_pending = en && !we && !sleep;
+        read_pending = en && !we && !sleep && !waking;
     endtask
 
     initial begin
@@ -128,6 +138,7 @@ module sonde_ram_model_random_tb;
         $display("random_writes = %0d", writes);
         $display("random_idle = %0d", idles);
         $display("random_sleep = %0d", sleeps);
+        $display("random_wake = %0d", wakes);
         $display("random_tsel_changes = %0d", mode_changes);
         $display("random_reads_chain = %0d", chain_reads);
         $display("random_errors = %0d", errors);

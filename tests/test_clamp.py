@@ -40,7 +40,7 @@ def test_settled_clamp_prints_level_and_current(tmp_path, capsys):
     assert clamp.settled(tmp_path) == 0
     out = capsys.readouterr().out
     assert "vdda_v = 0.6400" in out
-    assert "i_vdd_na = 230.000" in out
+    assert "i_retention_na = 230.000" in out
 
 
 def test_level_is_read_at_the_end(tmp_path, capsys):

@@ -96,13 +96,16 @@ def ic_levels(lines):
 
 def test_register_states_hold_a_read_of_the_first_row():
     levels = ic_levels(model.register_states())
-    registers = ["en", "we", "sleep", "tsel"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
-    assert len(levels) == 2 * len(registers)
-    expected = {"en": "{vdd}", "we": "0", "sleep": "0", "a0": "{vdd}", "a1": "0", "a2": "{vdd}", "a3": "0"}
+    registers = ["en", "we", "tsel"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
+    assert len(levels) == 2 * len(registers) + 4
+    expected = {"en": "{vdd}", "we": "0", "a0": "{vdd}", "a1": "0", "a2": "{vdd}", "a3": "0"}
     expected.update({f"d{bit}": "0" for bit in range(16)})
     for name, level in expected.items():
         assert levels[f"v(xcontrol.xf{name}.net5)"] == level
         assert levels[f"v(xcontrol.xf{name}.net2)"] == {"{vdd}": "0", "0": "{vdd}"}[level]
+    for name, output in (("sleep", "sleep_q"), ("sleeplate", "sleep_late")):
+        assert levels[f"v(xsleep.{output})"] == "0"
+        assert levels[f"v(xsleep.xf{name}.slave)"] == "{vdd}"
     assert levels["v(xcontrol.xftsel.net5)"] == "{chain*vdd}"
     assert levels["v(xcontrol.xftsel.net2)"] == "{vdd-chain*vdd}"
 
@@ -400,20 +403,20 @@ def test_access_deck_runs_the_access_cycles():
     assert f'.include "{model.ACCESS_STIMULUS}"' in lines
     assert not any(line.startswith(".include") and line.endswith('/access_stimulus.sp"') for line in lines)
     assert f'.include "{model.BENCHES / "initial_state.sp"}"' in lines
-    assert [line for line in lines if line.startswith(".tran")] == [".tran 20p 130n 0 0.5n"]
+    assert [line for line in lines if line.startswith(".tran")] == [".tran 20p 130n 0 1n"]
     assert ".subckt sonde_ram" in deck.lower()
 
 
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace(".include access_stimulus.sp\n", ""),
     lambda text: text.replace(".include access_stimulus.sp\n", ".include access_stimulus.sp\n" * 2),
-    lambda text: text.replace(".tran 20p 230n 0 0.5n\n", ""),
-    lambda text: text.replace(".tran 20p 230n 0 0.5n\n", ".tran 20p 230n 0 0.5n\n" * 2),
-    lambda text: text.replace(".tran 20p 230n 0 0.5n\n", ".tran 20p\n"),
+    lambda text: text.replace(".tran 20p 230n 0 1n\n", ""),
+    lambda text: text.replace(".tran 20p 230n 0 1n\n", ".tran 20p 230n 0 1n\n" * 2),
+    lambda text: text.replace(".tran 20p 230n 0 1n\n", ".tran 20p\n"),
 ])
 def test_access_deck_refuses_a_deck_it_cannot_set(garble):
     text = model.ACCESS_DECK.read_text()
-    assert ".include access_stimulus.sp\n" in text and ".tran 20p 230n 0 0.5n\n" in text
+    assert ".include access_stimulus.sp\n" in text and ".tran 20p 230n 0 1n\n" in text
     with pytest.raises(SimulationError):
         model.access_deck_text(Path("header.spice"), Path("cells.spice"), garble(text))
 

@@ -1,5 +1,6 @@
 """Retention run checks."""
 
+import numpy as np
 import pytest
 
 from sonde.retention import (SLEEP_CYCLES, cell_faults, cell_nodes, load_cells, retention_sequence, stored_bit,
@@ -94,3 +95,37 @@ def test_supply_current_signs():
     print("30 nA into an NMOS drain and 12 nA into a PMOS source (reported as -12 nA) both count as drawn")
     assert supply_current(30e-9, "sg13_lv_nmos") == pytest.approx(30e-9)
     assert supply_current(-12e-9, "sg13_lv_pmos") == pytest.approx(12e-9)
+
+
+def test_forcing_sets_both_latches_of_every_vddp_register():
+    print("the wake forces master and slave of every VDDP register, as a write or as a read by supply")
+    from sonde import retention
+    lines = retention.forcing(retention.retention_sequence())
+    switches = [line for line in lines if line.startswith("S")]
+    assert len(switches) == 2 * 2 * len(retention.REGISTERS)
+    assert "SQWRITEEN xram.xcontrol.xfen.net5 xram.vddp force_write 0 force_switch" in lines
+    assert "SMWRITEEN xram.xcontrol.xfen.net6 0 force_write 0 force_switch" in lines
+    assert "SQREADWE xram.xcontrol.xfwe.net5 0 force_read 0 force_switch" in lines
+    assert "SMREADWE xram.xcontrol.xfwe.net6 xram.vddp force_read 0 force_switch" in lines
+    sources = [line for line in lines if line.startswith("VFORCE")]
+    assert "{vdd>1.2?vdd:0}" in sources[0] and "{vdd>1.2?0:vdd}" in sources[1]
+
+
+def test_forcing_opens_while_clock_is_high():
+    print("the forcing pulses end before CLK falls in the wake cycle, so the registers keep the state")
+    from sonde import retention
+    cycles = retention.retention_sequence()
+    wake = retention.edge_ns(retention.wake_cycle(cycles), retention.SETTLE_NS)
+    for line in retention.forcing(cycles):
+        if line.startswith("VFORCE"):
+            times = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()[0::2]]
+            assert times[-1] < (wake + 10.0) * 1e-9
+
+
+def test_first_above_finds_the_crossing():
+    print("a ramp reaches 0.98 V 49 ns after the start, and never reaches 1.5 V")
+    from sonde import retention
+    time = np.linspace(0, 100e-9, 1001)
+    wave = np.clip(time / 50e-9, 0, 1.0)
+    assert retention.first_above(time, wave, 0.98, 0.0) == pytest.approx(49.0, abs=0.11)
+    assert retention.first_above(time, wave, 1.5, 0.0) is None

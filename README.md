@@ -3,7 +3,9 @@
 sonde-ram is a 16-word by 16-bit SRAM hard macro on IHP SG13G2 for the always-on retention RAM of
 a microcontroller. It reads and writes at 50 MHz from a 1.08 V to 1.32 V supply. In sleep a PMOS
 header opens and a clamp holds the array supply VDDA at no less than 0.6 V, so the 256 bits are
-kept at a small fraction of the active leakage from -40 C to 85 C.
+kept at a small fraction of the active leakage from -40 C to 85 C. The periphery that holds no
+state in sleep sits on a gated supply (VDDP) behind a thick-oxide header, so the whole macro draws
+about 350 nA from its supply pins in sleep at the fast corner, 85 C and 1.32 V.
 
 Each row is one word, so a write drives every cell of its row and no cell is ever half-selected.
 The cell is an 8T cell of sg13_lv devices: a 6T latch with its write port, and a two-transistor
@@ -24,10 +26,10 @@ front of the macro, is taken through the kit's OpenROAD flow. The datasheet is `
 ```
  CLK EN WE A[3:0] SLEEP TSEL             D[15:0]
   |   |  |   |     |     |                  |
- +v---v--v---v-----v-----v+ WREN_B   +------v--------------+
+ +v---v--v---v-----v-----v+ SLEEP_R  +------v--------------+
  | control: kit flops for |--------->| write driver x16    |
- | EN WE A D SLEEP TSEL,  |          | (NOR2 pair)         |
- | enables, SAE source    |          +------+--------------+
+ | EN WE A D TSEL, SAE    |          | (NOR2 pair)         |
+ | source; SLEEP on VDD   |          +------+--------------+
  +-+-----+--------^----^--+                 | WBL, WBLB
    | A   | CLK    |last|DET          +------v--------------+---------+
  +-v---+ | +------+--+ |       RWL   |  8T array 16 x 16   | replica |
@@ -44,7 +46,11 @@ front of the macro, is taken through the kit's OpenROAD flow. The datasheet is `
  VDD -+-[PMOS header]-+- VDDA               |    VREF (1 pF MIM)
       +-[stack and    |                     Q[15:0]
       |  follower]----+
-          ^ registered SLEEP
+      +-[hv header, 240 um]--- VDDP: control, delay chain, decoder, wordline
+      |                        and write drivers, sense amplifiers, replica
+      +-[hv header, 40 um]---- VDDPRE: RBL and RRBL precharge, detector
+      +----------------------- sleep control, output latches, precharge N-well
+          ^ registered SLEEP opens all three headers
 ```
 
 ## Results
@@ -62,9 +68,9 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 |---|---|---|---|---|
 | Checkerboard and inverse, 512 bits, typical | at least 512 | 512 bits | tt | extracted array |
 | Checkerboard and inverse, every corner | at least 512 | 512 bits | every corner | extracted array |
-| Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.30 ns | ss, 85 C | extracted array |
-| Sense amplifier offset sigma, 30 samples | at most 10 mV | 6.31 mV | ff | schematic, extracted wire loads |
-| Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 5.41 mV | tt | schematic, extracted wire loads |
+| Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.40 ns | ss, 85 C | extracted array |
+| Sense amplifier offset sigma, 30 samples | at most 10 mV | 7.66 mV | ff | schematic, extracted wire loads |
+| Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 6.20 mV | tt | schematic, extracted wire loads |
 | REF against RBL, total capacitance | at most 0.3 fF | 0.098 fF | ff | schematic, extracted wire loads |
 | Clamped array supply in retention | at least 0.6 V | 0.645 V | ff, 1.08 V | extracted array |
 | Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.632 V | ff, 1.08 V | schematic clamp, extracted array |
@@ -72,34 +78,43 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Array supply after power-up in sleep, 1.32 V, -40 C | at least 0.6 V | 0.912 V | ff | schematic clamp, extracted array |
 | Retention current, ff, 85 C, 1.32 V | at most 300 nA | 246 nA | ff, 1.32 V | extracted array |
 | Data after sleep and wake | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
+| Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 349.6 nA | ff, 1.32 V | extracted array |
+| Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending) | at most 300 nA | 325.0 nA | ff, 1.32 V | schematic clamp, extracted array |
+| VDDP over VDD before the first access after wake, ss, -40 C, 1.08 V | at least 0.98 | 0.9999 | ss | extracted array |
+| Largest unselected wordline over VDD through sleep and a forced wake | at most 0.1 | 0.019 | ff, 1.32 V | extracted array |
+| Q bits held through sleep and a forced wake | at least 16 | 16 | every corner, both supplies | extracted array |
 | Hold SNM, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 193 mV | fs | extracted tile |
 | Hold SNM, 0.5 V, 85 C, mean - 3 sigma (stretch) | at least 40 mV | 149 mV | fs | extracted tile |
 | Hold SNM over RMS latch noise, 0.6 V (.noise estimate) | at least 10 | 73 | fs, 85 C | extracted tile, schematic inverter |
-| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 149.1 uW | tt | extracted array |
+| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 104.6 uW | tt | extracted array |
+| Same, with 30 uW kept for the drawn periphery's wires | at most 120 uW | 104.6 uW | tt | extracted array |
 | Word written just before sleep entry, read after wake | at least 16 bits | 16 bits | every corner | extracted array |
-| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 362.6 mV | sf | schematic read path, extracted wire loads |
-| Same, mean - 3 sigma, 30 samples | at least 195 mV | 290.2 mV | sf | schematic read path, extracted wire loads |
+| Q bits held through that write, sleep entry and wake | at least 16 bits | 16 bits | every corner | extracted array |
+| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 379.2 mV | sf | schematic read path, extracted wire loads |
+| Same, mean - 3 sigma, 30 samples | at least 195 mV | 323.3 mV | sf | schematic read path, extracted wire loads |
 | Fall of a 0-reading RBL at SAE, whole macro, 1.08 V | at least 195 mV | 349.7 mV | sf, 85 C | extracted array |
-| RRBL against RBL, capacitance over the top fifth of the swing | at most 2 fF | 1.08 fF | sf | schematic slice, extracted wire loads |
+| RRBL against RBL, capacitance over the top fifth of the swing | at most 2 fF | 1.36 fF | ff | schematic slice, extracted wire loads |
 | Read access in the delay-chain mode, ss, 85 C, 1.08 V | at most 5 ns | 3.34 ns | ss | extracted array |
 | Bits read on both sides of a TSEL change, ss, 85 C, 1.08 V | at least 80 | 80 | ss | extracted array |
 | Replica-mode access less delay-chain access, ss, 85 C, 1.08 V | at most 0.2 ns | -0.06 ns | ss | extracted array |
 | Write margin, every sample, sf, -40 C, 1.08 V | above 0 mV | 303 mV | sf | schematic cell |
 | Write margin sigma over mean, sf, -40 C, 1.08 V | at most 0.2 | 0.063 | sf | schematic cell |
 | Hold SNM of the drawn tile alone, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 220 mV | tt | extracted tile (`sonde_array.toml`) |
-| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 1.79% | tt | model and extracted array |
+| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 5.83% | tt | model and extracted array |
 | Model read margin at SAE beyond the 75 mV offset allowance | at least 0 mV | 45 mV | every corner | model |
 | Same, delay-chain mode | at least 0 mV | 45 mV | every corner | model |
-| Model read access, clock edge to last Q | at most 5 ns | 3.05 ns | ss | model |
+| Model read access, clock edge to last Q | at most 5 ns | 2.98 ns | ss | model |
 | Self-test bench around the model: failed checks | 0 | 0 | | Verilator |
 | Self-test reset test: outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | Routed controller, worst setup slack, slow and fast, 5% derate | at least 0 ns | 11.33 ns | slow | OpenROAD |
 | Routed controller, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.128 ns | fast | OpenROAD |
 | Routed controller, routing and antenna violations | 0 | 0 | | OpenROAD |
 
-The write-margin rows, the sleep-entry row, the typical-corner offset row, the REF row, the clamp
-mismatch row, both start-up rows, the replica and timing-mode rows and the model's margin and
-access rows are the project's own. The hold SNM row of the tile alone holds
+The write-margin rows, the sleep-entry rows, the typical-corner offset row, the REF row, the clamp
+rows but the locked retention supply, both start-up rows, the sleep-current and wake rows, the
+second active power row, the replica and timing-mode rows and the model's margin and access rows
+are the project's own. The retention current over mismatch is not met, and stands in
+`signoff/pending` with its three recorded attempts. The hold SNM row of the tile alone holds
 at the typical corner only, as its locked row asks.
 
 Read access per corner at 1.08 V in the replica mode (ns, -40 C / 85 C): tt 2.52 / 2.67, ss 3.12 /
@@ -113,11 +128,14 @@ ss 4.88, ff 6.31, sf 4.95, fs 5.58. VDDA in retention (V, 1.08 V / 1.32 V): tt 0
 samples at 1.08 V has mean - 3 sigma of 0.632 V at ff and 0.715 V at fs.
 
 Active power rose from 124 uW to 141 uW when the array was drawn, and to 149.1 uW with the replica
-read and the wire estimates on the drawn pitch. The drawn read bitline carries 26 fF of wire and
-each wordline 17 to 19 fF, where 4 to 5 fF had been estimated. In every read the replica swings
-RRBL, RRWL and DET fully, and the top-level estimates across the array grew by about 60% with the
-drawn pitch. The VREF source delivers 0.03 uW of the total. The breakdown by block is not measured
-yet.
+read and the wire estimates on the drawn pitch. It is now 104.6 uW. A split of the power deck by
+each block's own supply branch (`make power_breakdown`, outside CI) showed the control block
+taking half of it, 1548 fJ a cycle, of which the 16 write data registers took 612 fJ. They now
+take their clock from a clock gate that EN and WE open, the write bitlines hold the registered
+data between writes, and the sense amplifier, precharge and write driver are sized for energy.
+With the periphery on VDDP a write cycle draws 1744 fJ and a read cycle 2441 fJ: control 945 fJ,
+sense amplifiers 481 fJ, precharge 192 fJ, write drivers 183 fJ, sleep control (the PCH_B driver)
+98 fJ and the rest 195 fJ, averaged over the cycles. The table by block is in the datasheet.
 
 ## Timing modes
 
@@ -178,6 +196,57 @@ the replica (2.89 ns), and the model puts its own two modes 0.20 ns apart there.
 is held at ss, 85 C, where the access row is tightest.
 
 ![Fall of a 0-reading RBL at SAE](doc/sense_fall.png)
+
+## Sleep and the gated periphery
+
+A microcontroller reads its retention RAM's sleep current at the VDD pin, so what the periphery
+leaks in sleep counts as much as the array. The periphery that holds no state in sleep sits on
+VDDP, a rail behind a 240 um sg13_hv_pmos header: the EN, WE, A, D and TSEL registers, the clock
+buffers and enable gates, the SAE gate, the delay chain, the decoder, the wordline and write
+drivers, the sense amplifiers with their output inverters, and the replica column's storage gates.
+The RBL and RRBL precharge and the detector have a second gated rail, VDDPRE, behind a 40 um
+header, because the clock tree's current at the rising edge pulls VDDP down by up to 180 mV at ss
+just as the precharge releases, and RBL would take that level while REF is precharged from VREF
+(see the design failure notes, "A 1 read 40 mV low with the precharge on VDDP"). The thick-oxide
+device leaks 0.014 nA/um off at ff, 85 C, 1.32 V against 4.3 nA/um for sg13_lv_pmos.
+
+On VDD stay the two SLEEP registers (`cells/sonde_sleep_register.sp`, a static flip-flop of
+minimum lv devices that leaks 3.9 nA against 32 nA for sg13g2_dfrbp_1), the drivers of the header,
+clamp, discharge, write driver and precharge gates, the 16 output latches (sized for leakage,
+through their own pin VDDQ), and the precharge N-well, whose REF device has its source on VREF.
+The write drivers take SLEEP_R from VDD, so the write bitlines are held low in sleep and while
+VDDP rises, and between writes they hold the registered data. The second SLEEP register keeps the
+read and write enables low through the cycle after wake, while the VDDP registers come up in any
+state, and it holds every wordline at VSS through NMOS clamps in the wordline drivers, since the
+drivers' NAND outputs lag VDDP as it rises.
+
+| Sleep current at ff, 85 C, 1.32 V | Periphery on VDD (commit e73d080) | Periphery on VDDP |
+|---|---|---|
+| Array, through header and clamp | 246.3 nA | 246.3 nA |
+| Blocks on VDD | 1470.2 nA | 99.9 nA |
+| VDDP and VDDPRE headers, off | | 2.5 nA |
+| VREF pin | 3.1 nA | 3.1 nA |
+| Total at the VDD and VREF pins | 1719.7 nA | 351.8 nA |
+
+Both columns come from the operating point of the sleeping macro (`make sleep_current`, the
+`sleep_current` bench); the retention run's settled window gives 351.9 nA for the gated macro,
+and the project row `sleep_current` holds it to at most 400 nA. The array's own retention current
+over mismatch is not met yet: the clamp bench gives 325.0 nA at mean + 3 sigma over 30 samples
+against 300 nA, because VDDA rises 128 mV between the supplies with the bias chain's current
+(`signoff/pending`).
+
+The wake is checked in the retention run, so the gated periphery adds no whole-macro run. That
+run starts asleep with VDDP at 0 V, holds it for 2 ms and wakes the macro. At the wake edge every
+VDDP register is forced up, by switches on its latch nodes that open before CLK falls, as a write
+of word 15 with all ones at 1.32 V and as a read of word 0 at 1.08 V. At every corner and both
+supplies no unselected wordline rose above 0.02 VDD, Q held its preset until the first read, and
+the 256 bits read back after wake. VDDP came within 2% of VDD 3.2 ns after the wake edge at ff,
+1.08 V, well before the first access edge, and the project row `wake_vddp` holds it at ss, -40 C,
+1.08 V. With the second register bypassed
+(`tests/faults/sleep_control_no_late_register.patch`) the forced write takes place in the wake
+cycle and a write wordline rises to VDD.
+
+![Sleep current against temperature](doc/sleep_current.png)
 
 ## Model
 
@@ -325,7 +394,8 @@ sign-off run in `build/signoff`.
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 that the sign-off corners leave out, and writes `doc/crossings.rst`. Four crossings run at once
 on two cores each; the last whole run took 24 minutes and 122 CPU minutes on 8 cores. It is not
-part of CI. `python3 -m sonde.crossings --bench clamp_startup` reruns some benches alone at every
+part of CI. The record in `doc/crossings.rst` was made before the periphery moved to VDDP and the
+power cut, and has not been run again since, so it does not judge this version. `python3 -m sonde.crossings --bench clamp_startup` reruns some benches alone at every
 crossing, and their rows replace those of the whole run in the table. Two of the crossings that
 stopped the start-up run (ff and ss at 1.32 V, -40 C) are also rows of CI, at those corners with
 the supply and temperature set. The crossing of fast MOS with slow resistors and capacitors (and
@@ -428,20 +498,21 @@ after which CI is refused. The pattern and retention runs take 62% of it.
 | A[3:0] | input | Word address |
 | D[15:0] | input | Write data |
 | Q[15:0] | output | Read data, held until the next read |
-| SLEEP | input | 1 opens the header and blocks every access (retention), registered on CLK |
+| SLEEP | input | 1 opens the headers and blocks every access (retention), registered on CLK |
 | TSEL | input | SAE source, registered on CLK: 0 the replica bitline (normal use), 1 the fixed delay chain |
 | VREF | input | Sense reference, VDD - 120 mV through its own source impedance |
 | VDD, VSS | supply | 1.08 V to 1.32 V |
 
 SLEEP and TSEL may change only in a cycle with EN = 0, and one rising CLK edge must follow each
 change before it takes effect. The first access after SLEEP falls waits one full cycle (20 ns) from the
-edge that registered it.
+edge that registered it, and the macro ignores a command registered at that wake edge, because a
+second register of SLEEP holds the enables low while the gated periphery comes up.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file, hand-written SPICE; `sonde_array.sp` is written by `sonde_array.py` |
+| `cells/` | One block a file, hand-written SPICE; `sonde_array.sp` is written by `sonde_array.py`; the sleep control, its low-leakage register and the two gated-rail headers are on VDD |
 | `benches/` | ngspice testbenches, one a behaviour, named by analysis; `*_stimulus.sp`, `initial_state.sp`, `tran_retention.sp`, the clamp decks, the model decks and the replica decks are written by the `sonde` modules (`make generated`) |
 | `sonde/` | Measurements: butterfly SNM, PSD integration, latch noise, pattern, access, power and retention checks, sense amplifier offset and its extracted loads, the replica read path, the clamp benches, the crossing runs, the model bench and the self-test bench with its reference March C- sequence |
 | `tests/` | Unit tests of the measurements, their input cases and the planted faults |
