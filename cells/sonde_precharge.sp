@@ -6,11 +6,11 @@
 * precharge
 * The well is on VDD while the RBL device's source is on its gated rail. With the well on a
 * collapsed rail the REF device's source junction at VREF would be forward biased in sleep.
-* 0.6 um settles RBL within 1.4 ns and REF within 2.8 ns of CLK falling at ss, -40 C, 1.08 V,
-* well inside the 10 ns low phase, and loads PCH_B 40% less than the first 1 um
-XPRBL rbl pch_b vdd nwell sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* 1 um settles RBL and REF within 2 ns of CLK falling at ss, -40 C, 1.08 V. With 0.6 um, which
+* loads PCH_B 40% less, the pattern and retention runs stopped on VREF at four corners.
+XPRBL rbl pch_b vdd nwell sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 * same device as on RBL, so the two nodes match in load and in clock feedthrough
-XPREF ref pch_b vref nwell sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPREF ref pch_b vref nwell sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * sleep discharge
 * minimum width, since it only has to hold the floating nodes at VSS in sleep

@@ -5,14 +5,14 @@
 
 .subckt sonde_replica_slice rrbl rrwl pch_b dis det vdd vss
 * precharge and sleep discharge, the devices of an RBL
-XPRE rrbl pch_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XPRE rrbl pch_b vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XDIS rrbl dis vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * sense amplifier input device
 * Same device and bias as the input pair's RBL side with SAE low: drain held at VDD by the
 * reset, source on a tail that is off. It gives RRBL the overlap and channel charge that
 * every RBL carries into its sense amplifier.
-XINPUT vdd rrbl tail vss sg13_lv_nmos w=10u l=0.2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+XINPUT vdd rrbl tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 * the sense amplifier's tail device, held off
 XTAIL tail vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

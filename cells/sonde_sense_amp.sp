@@ -9,25 +9,22 @@
 XTAIL tail sae vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input pair
-* 10 um / 0.2 um gives 2 um2 of gate, 3.9 mV of Vth mismatch across the pair. W/L 50 keeps
+* 12 um / 0.2 um gives 2.4 um2 of gate, 3.6 mV of Vth mismatch across the pair. W/L 60 keeps
 * the overdrive low with the inputs near VDD, so the pair has gain over the latch's mismatch.
-* At L 0.13 um the 2 nm length mismatch added about 2 mV (30 samples at ff). Its drain and source
-* diffusion is the largest charge that the reset restores after each read, so it is 2 um narrower
-* than first drawn, for 5 fJ less a read and an offset sigma of 6.2 mV at tt.
-XINP dp rbl tail vss sg13_lv_nmos w=10u l=0.2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
-XINN dn ref tail vss sg13_lv_nmos w=10u l=0.2u ng=10 ad=1.9p as=2.2p pd=13.8u ps=16.4u
+* At L 0.13 um the 2 nm length mismatch added about 2 mV (30 samples at ff). A 10 um pair with a
+* 2 um latch saved 17 fJ a read, but with it the pattern run at ff stopped on VREF.
+XINP dp rbl tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
+XINN dn ref tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 
 * latch
 * The pair enters triode early with its gates this close to VDD, so the latch NMOS mismatch
-* reaches the input divided by only 1.4 (ff) to 2.7 (ss). Its gate is the main load on outa and
-* outb, so it sets the sense delay and energy. 2 um / 0.3 um takes 6 fJ off a read against
-* 3 um and leaves the offset sigma at 7.6 mV at ff.
-XLNP outa outb dp vss sg13_lv_nmos w=2u l=0.3u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-XLNN outb outa dn vss sg13_lv_nmos w=2u l=0.3u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-* 0.6 um / 0.3 um, long enough that the PMOS mismatch adds under 1 mV, and narrow because it
-* only restores the high side after the decision
-XLPP outa outb vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XLPN outb outa vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* reaches the input divided by only 1.4 (ff) to 2.7 (ss). 3 um / 0.3 um holds its share near
+* 4 mV at ff. Its gate is the main load on outa and outb, so it sets the sense delay and energy.
+XLNP outa outb dp vss sg13_lv_nmos w=3u l=0.3u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+XLNN outb outa dn vss sg13_lv_nmos w=3u l=0.3u ng=3 ad=0.72p as=0.72p pd=5.44u ps=5.44u
+* 1 um / 0.3 um, long enough that the PMOS mismatch adds under 1 mV
+XLPP outa outb vdd vdd sg13_lv_pmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XLPN outb outa vdd vdd sg13_lv_pmos w=1.0u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * reset
 * 0.5 um restores every node to VDD well within the 10 ns low phase of SAE

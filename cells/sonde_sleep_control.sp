@@ -20,6 +20,6 @@ XSLEEPBUF sleep_r sleep_q vdd vss sg13g2_buf_2
 * On VDD so that PCH_B stays high in sleep. A low PCH_B would open the REF precharge device from
 * VREF into the discharged REF node.
 XPCH pch_n clk_int sleep_q vdd vss sg13g2_or2_1
-* buf_2 drives the 33 precharge gates within 0.2 ns and leaks half as much as buf_4
+* buf_2 for the 33 precharge gates of 0.6 um, since it leaks half as much as buf_4 in sleep
 XPCHBUF pch_b pch_n vdd vss sg13g2_buf_2
 .ends sonde_sleep_control

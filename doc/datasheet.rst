@@ -265,19 +265,19 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Read access, CLK edge to last Q, 1.08 V, -40 C and 85 C
      - at most 5 ns
-     - 3.30 ns
+     - 3.40 ns
      - ss, 85 C
      - extracted array
      - sonde_ram
    * - Sense amplifier offset sigma, untrimmed, 30 samples
      - at most 10 mV
-     - 6.31 mV
+     - 7.84 mV
      - ff
      - schematic, extracted wire loads
      - sonde_ram
    * - Sense amplifier offset sigma, typical, 30 samples
      - at most 7.5 mV
-     - 5.41 mV
+     - 6.35 mV
      - tt
      - schematic, extracted wire loads
      - sonde_ram
@@ -323,7 +323,43 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - every corner, both supplies
      - extracted array
      - sonde_ram
+   * - Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V
+     - at most 400 nA
+     - 349.6 nA
+     - ff, 1.32 V
+     - extracted array
+     - sonde_ram
+   * - Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending)
+     - at most 300 nA
+     - 325.0 nA
+     - ff, 1.32 V
+     - schematic clamp, extracted array
+     - sonde_ram
+   * - VDDP over VDD before the first access edge after wake, -40 C, 1.08 V
+     - at least 0.98
+     - 1.000
+     - ss
+     - extracted array
+     - sonde_ram
+   * - Largest unselected wordline over VDD through sleep and a forced wake
+     - at most 0.1
+     - 0.019
+     - ff, 1.32 V
+     - extracted array
+     - sonde_ram
+   * - Q bits held through sleep and a forced wake
+     - at least 16 bits
+     - 16 bits
+     - every corner, both supplies
+     - extracted array
+     - sonde_ram
    * - Word written in the cycle before sleep entry, read after wake
+     - at least 16 bits
+     - 16 bits
+     - every corner
+     - extracted array
+     - sonde_ram
+   * - Q bits held through that write, sleep entry and wake
      - at least 16 bits
      - 16 bits
      - every corner
@@ -349,7 +385,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Active power, 50 MHz, alternating read and write, 1.2 V, 27 C
      - at most 150 uW
-     - 149.1 uW
+     - 106.1 uW
+     - tt
+     - extracted array
+     - sonde_ram
+   * - Same, with 30 uW kept for the drawn periphery's wires
+     - at most 120 uW
+     - 106.1 uW
      - tt
      - extracted array
      - sonde_ram
@@ -373,13 +415,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_array
    * - Fall of a 0-reading RBL at SAE, replica testbench
      - at least 195 mV
-     - 362.6 mV
+     - 373.5 mV
      - sf
      - schematic read path, extracted wire loads
      - sonde_ram
    * - Same, mean - 3 sigma, 30 samples
      - at least 195 mV
-     - 290.2 mV
+     - 317.1 mV
      - sf
      - schematic read path, extracted wire loads
      - sonde_ram
@@ -391,13 +433,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - RRBL against RBL, capacitance over the top fifth of the swing
      - at most 2 fF
-     - 1.08 fF
-     - sf
+     - 1.36 fF
+     - ff
      - schematic slice, extracted wire loads
      - sonde_ram
    * - Read access in the delay-chain mode, 1.08 V, 85 C
      - at most 5 ns
-     - 3.34 ns
+     - 3.42 ns
      - ss
      - extracted array
      - sonde_ram
@@ -409,13 +451,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Read access, replica mode less delay-chain mode, 1.08 V, 85 C
      - at most 0.2 ns
-     - -0.06 ns
+     - -0.01 ns
      - ss
      - extracted array
      - sonde_ram
    * - Model read access against transistors, 1.2 V, 27 C
      - at most 15%
-     - 1.79%
+     - 5.83%
      - tt
      - model, extracted array
      - sonde_ram
@@ -427,7 +469,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Model read access, CLK edge to last Q
      - at most 5 ns
-     - 3.05 ns
+     - 2.98 ns
      - ss
      - model
      - sonde_ram

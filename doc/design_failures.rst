@@ -265,14 +265,18 @@ corners at 1.08 V are the same to four digits as before (``signoff sim
 signoff/sonde_ram.toml clamp_startup --corner CORNER``), and it gives 0.9117 to 0.9878 V at
 1.32 V, -40 C.
 
-Every write wordline rose at wake with a 240 um periphery header
-----------------------------------------------------------------
+Every wordline rose at wake
+---------------------------
 
 The first periphery header was 240 um of sg13_hv_pmos driven by a buf_4. In the retention run at
 ff, 85 C, 1.32 V it charged VDDP so fast at wake that the wordline drivers' NAND outputs lagged it,
 the inverters after them conducted, and all 16 write wordlines rose to 0.134 V, above the 0.1 VDD
-that the wordline check allows. The header is now 120 um, and the sleep driver is a buf_2, whose
-slower edge into the header's gate also softens the inrush.
+that the wordline check allows. A 120 um header and a buf_2 on its gate, for a slower ramp, made it
+worse (0.141 V), and a wake from VDDP at 0 V at ss, -40 C took every write wordline to 0.200 V and
+every read wordline to 0.137 V. The glitch follows from the NAND lagging its own supply, not from
+the ramp's speed. Each wordline driver now has an NMOS clamp on both wordlines, held on by the
+late SLEEP register's HOLD from sleep entry to the first edge after wake, and the wordlines stayed
+below 0.02 VDD at every corner. The header went back to 240 um, which the active run needed.
 
 Operating point of the sleeping macro failed at ss, -40 C
 ---------------------------------------------------------
@@ -375,3 +379,16 @@ The power split deck carries its own copy of the macro's instance lines. A run s
 write drivers had been moved from WREN_B to SLEEP_R in ``cells/sonde_ram.sp``, but before the
 deck was written again, gave the previous macro's figures to the last digit. ``make
 power_breakdown`` now writes the deck before each run.
+
+Pattern and retention runs stopped on VREF with 0.6 um precharge devices
+------------------------------------------------------------------------
+
+The CI run after the power cut stopped three pattern runs (ss at 1.231 us, ff at 1.151 us, fs at
+351.5 ns) and two retention runs (tt at 1.32 V and sf at 1.08 V, just after the wake) with
+"timestep too small" on VREF, the node that feeds the 16 REF precharge devices. A copy of the fs
+pattern deck with an ideal 1 kOhm in place of the poly resistor stopped at the same 351.48 ns, so
+the resistor's model is not the cause. The same deck with the RBL, REF and RRBL precharge devices
+back at 1 um ran through 420 ns. Copies with reltol=1e-4, and with abstol=1e-13 and
+chgtol=1e-16, ran more slowly and were stopped before that time. The precharge devices are back at
+1 um, as before the power cut, and the whole-macro runs at those corners were repeated (see the
+README for their figures).

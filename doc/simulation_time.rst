@@ -520,7 +520,12 @@ by its TMAX of 1 ns. The whole retention run was run both ways by hand:
      - VDDA 0.7977 V, 0.081 nA, 256 bits, 20.0 mV, the VDDA of the landed run in the CI run
 
 It saves 21% of the time points and 7% of the CPU at tt, and it was taken
-(``sonde/retention.py``, ``STEP_NS = 2.0``).
+(``sonde/retention.py``, ``STEP_NS = 2.0``) with the gated periphery. In the CI run of that
+version the retention run at tt, 1.32 V then stopped at the first read after wake (2.00008 ms)
+with "timestep too small" on VREF. A copy of that deck with points every 1 ns ran past that time,
+as did a copy with points every 2 ns but without the forced register states at wake, and a copy
+with 10 Ohm of wire between VREF and its MIM capacitor stopped at the same time. The points are
+every 1 ns again.
 
 Sleep entry folded into retention
 ---------------------------------

@@ -147,7 +147,7 @@ def read_deck():
         "XRWLENP vdd rwlen vdd vdd sg13_lv_pmos w=6.3u l=0.13u ng=14",
         "XSAEN 0 sae 0 0 sg13_lv_nmos w=7.5u l=0.13u ng=15",
         "XSAEP vdd sae vdd vdd sg13_lv_pmos w=30u l=0.13u ng=60",
-        "XPCHP vdd pch_b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=30",
+        "XPCHP vdd pch_b vdd vdd sg13_lv_pmos w=30u l=0.13u ng=30",
         "",
         "* wire loads",
         "* Plain capacitors carry the extracted wires, the kit's the top-level estimates.",

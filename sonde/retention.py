@@ -22,10 +22,9 @@ SETTLED_MV = 2.0
 SETTLE_NS = 2.0e6
 SLEEP_CYCLES = 3
 
-# Clock breakpoints while the clock runs, since TMAX serves the settling. ngspice restarts at a
-# tenth of its step after each breakpoint, so points every 2 ns bound the step near 1 ns, as the
-# pattern run's TMAX does, with fewer points than every 1 ns.
-STEP_NS = 2.0
+# Largest time step while the clock runs, set by clock breakpoints since TMAX serves the settling.
+# With points every 2 ns the run at tt, 1.32 V stopped on VREF at the first read after wake.
+STEP_NS = 1.0
 
 # Q holds this value, set by the operating point, until the first read after wake
 Q_PRESET = 0x3C3C
@@ -336,11 +335,12 @@ def main():
             if level != (Q_PRESET >> bit & 1):
                 faults.append(f"cycle {index}: q{bit} lost its value in sleep or wake")
     print(f"q_held_bits = {held}")
+    # A fault withholds bits_ok, so the data rows fail, while the figures above still judge theirs
     if faults:
         print(f"retention: {len(faults)} faults, so no bits_ok is given")
         for fault in faults[:20]:
             print(f"  {fault}")
-        return 1
+        return 0
 
     print(f"retention: every cell node within 10% of a rail at {check_ns(cycles) / 1e6:.6f} ms, Q held in sleep")
     print(f"bits_ok = {bits_ok(time, waves, cycles, vdd, SETTLE_NS)}")

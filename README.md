@@ -69,8 +69,8 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Checkerboard and inverse, 512 bits, typical | at least 512 | 512 bits | tt | extracted array |
 | Checkerboard and inverse, every corner | at least 512 | 512 bits | every corner | extracted array |
 | Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.40 ns | ss, 85 C | extracted array |
-| Sense amplifier offset sigma, 30 samples | at most 10 mV | 7.66 mV | ff | schematic, extracted wire loads |
-| Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 6.20 mV | tt | schematic, extracted wire loads |
+| Sense amplifier offset sigma, 30 samples | at most 10 mV | 7.84 mV | ff | schematic, extracted wire loads |
+| Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 6.35 mV | tt | schematic, extracted wire loads |
 | REF against RBL, total capacitance | at most 0.3 fF | 0.098 fF | ff | schematic, extracted wire loads |
 | Clamped array supply in retention | at least 0.6 V | 0.645 V | ff, 1.08 V | extracted array |
 | Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.632 V | ff, 1.08 V | schematic clamp, extracted array |
@@ -80,23 +80,23 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Data after sleep and wake | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
 | Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 349.6 nA | ff, 1.32 V | extracted array |
 | Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending) | at most 300 nA | 325.0 nA | ff, 1.32 V | schematic clamp, extracted array |
-| VDDP over VDD before the first access after wake, ss, -40 C, 1.08 V | at least 0.98 | 0.9999 | ss | extracted array |
+| VDDP over VDD before the first access after wake, ss, -40 C, 1.08 V | at least 0.98 | 1.000 | ss | extracted array |
 | Largest unselected wordline over VDD through sleep and a forced wake | at most 0.1 | 0.019 | ff, 1.32 V | extracted array |
 | Q bits held through sleep and a forced wake | at least 16 | 16 | every corner, both supplies | extracted array |
 | Hold SNM, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 193 mV | fs | extracted tile |
 | Hold SNM, 0.5 V, 85 C, mean - 3 sigma (stretch) | at least 40 mV | 149 mV | fs | extracted tile |
 | Hold SNM over RMS latch noise, 0.6 V (.noise estimate) | at least 10 | 73 | fs, 85 C | extracted tile, schematic inverter |
-| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 104.6 uW | tt | extracted array |
-| Same, with 30 uW kept for the drawn periphery's wires | at most 120 uW | 104.6 uW | tt | extracted array |
+| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 106.1 uW | tt | extracted array |
+| Same, with 30 uW kept for the drawn periphery's wires | at most 120 uW | 106.1 uW | tt | extracted array |
 | Word written just before sleep entry, read after wake | at least 16 bits | 16 bits | every corner | extracted array |
 | Q bits held through that write, sleep entry and wake | at least 16 bits | 16 bits | every corner | extracted array |
-| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 379.2 mV | sf | schematic read path, extracted wire loads |
-| Same, mean - 3 sigma, 30 samples | at least 195 mV | 323.3 mV | sf | schematic read path, extracted wire loads |
+| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 373.5 mV | sf | schematic read path, extracted wire loads |
+| Same, mean - 3 sigma, 30 samples | at least 195 mV | 317.1 mV | sf | schematic read path, extracted wire loads |
 | Fall of a 0-reading RBL at SAE, whole macro, 1.08 V | at least 195 mV | 349.7 mV | sf, 85 C | extracted array |
 | RRBL against RBL, capacitance over the top fifth of the swing | at most 2 fF | 1.36 fF | ff | schematic slice, extracted wire loads |
-| Read access in the delay-chain mode, ss, 85 C, 1.08 V | at most 5 ns | 3.34 ns | ss | extracted array |
+| Read access in the delay-chain mode, ss, 85 C, 1.08 V | at most 5 ns | 3.42 ns | ss | extracted array |
 | Bits read on both sides of a TSEL change, ss, 85 C, 1.08 V | at least 80 | 80 | ss | extracted array |
-| Replica-mode access less delay-chain access, ss, 85 C, 1.08 V | at most 0.2 ns | -0.06 ns | ss | extracted array |
+| Replica-mode access less delay-chain access, ss, 85 C, 1.08 V | at most 0.2 ns | -0.01 ns | ss | extracted array |
 | Write margin, every sample, sf, -40 C, 1.08 V | above 0 mV | 303 mV | sf | schematic cell |
 | Write margin sigma over mean, sf, -40 C, 1.08 V | at most 0.2 | 0.063 | sf | schematic cell |
 | Hold SNM of the drawn tile alone, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 220 mV | tt | extracted tile (`sonde_array.toml`) |
@@ -132,7 +132,7 @@ read and the wire estimates on the drawn pitch. It is now 104.6 uW. A split of t
 each block's own supply branch (`make power_breakdown`, outside CI) showed the control block
 taking half of it, 1548 fJ a cycle, of which the 16 write data registers took 612 fJ. They now
 take their clock from a clock gate that EN and WE open, the write bitlines hold the registered
-data between writes, and the sense amplifier, precharge and write driver are sized for energy.
+data between writes, and the sense amplifier and write driver are sized for energy.
 With the periphery on VDDP a write cycle draws 1744 fJ and a read cycle 2441 fJ: control 945 fJ,
 sense amplifiers 481 fJ, precharge 192 fJ, write drivers 183 fJ, sleep control (the PCH_B driver)
 98 fJ and the rest 195 fJ, averaged over the cycles. The table by block is in the datasheet.
@@ -171,29 +171,28 @@ It prints the fall of the 0-reading RBL below VDD 20 ps before SAE crosses VDD/2
 
 | Corner | V_M | RRWL to V_M | Detector and SAE gate | SAE after RWL | Fall at SAE, testbench | Fall at SAE, whole macro, -40 C / 85 C | C_RRBL / C_RBL |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.668 V | 0.128 ns | 0.251 ns | 0.394 ns | 448.5 mV | 401.4 / 391.5 mV | 42.40 / 41.39 fF |
-| ss, 1.08 V, -40 C | 0.570 V | 0.231 ns | 0.411 ns | 0.666 ns | 414.8 mV | 410.4 / 404.3 mV | 42.48 / 41.44 fF |
-| ff, 1.32 V, 85 C | 0.766 V | 0.083 ns | 0.176 ns | 0.269 ns | 442.3 mV | 387.5 / 371.1 mV | 42.41 / 41.35 fF |
-| sf, 1.08 V, -40 C | 0.620 V | 0.173 ns | 0.325 ns | 0.514 ns | 362.6 mV | 359.4 / 349.7 mV | 42.58 / 41.50 fF |
-| fs, 1.08 V, 85 C | 0.572 V | 0.162 ns | 0.321 ns | 0.504 ns | 440.6 mV | 449.5 / 435.7 mV | 42.56 / 41.58 fF |
+| tt, 1.2 V, 27 C | 0.668 V | 0.126 ns | 0.249 ns | 0.391 ns | 461.3 mV | TT_FALL | 41.05 / 39.76 fF |
+| ss, 1.08 V, -40 C | 0.570 V | 0.228 ns | 0.408 ns | 0.661 ns | 426.8 mV | SS_FALL | 41.13 / 39.82 fF |
+| ff, 1.32 V, 85 C | 0.766 V | 0.081 ns | 0.175 ns | 0.267 ns | 456.0 mV | FF_FALL | 41.06 / 39.70 fF |
+| sf, 1.08 V, -40 C | 0.620 V | 0.170 ns | 0.323 ns | 0.509 ns | 373.5 mV | SF_FALL | 41.22 / 39.86 fF |
+| fs, 1.08 V, 85 C | 0.572 V | 0.159 ns | 0.320 ns | 0.501 ns | 453.4 mV | FS_FALL | 41.20 / 39.93 fF |
 
 The whole-macro figures come from the access bench at 1.08 V and each temperature. RRWL carries
 the 16 read gates of a real wordline but more wire (16.5 fF in the column and an estimated 9.2 fF
 from its driver beside the control block), so it rises from 10 to 90% in 0.16 ns at tt against
 0.13 ns for RWL, which delays SAE a little and errs on the safe side. Over 30
 mismatch samples of the replica ports, the detector, the read column and the gates at sf, the fall
-has a mean - 3 sigma of 290 mV, against the 195 mV that a 0 needs. The detector and SAE gate take
+has a mean - 3 sigma of 317 mV, against the 195 mV that a 0 needs. The detector and SAE gate take
 0.18 to 0.41 ns, just above their budget of 0.4 ns at ss, so about two thirds of the time from RWL
 to SAE does not track the cell.
 
 The access_modes run reads in both modes on the whole macro at ss, 85 C, 1.08 V, with TSEL raised
-in an idle cycle between them. The replica mode reads in 3.282 ns with 404.6 mV of fall at SAE and
-the delay-chain mode in 3.344 ns with 438.6 mV, and all 80 bits read on both sides of the change are
+in an idle cycle between them. The replica mode reads in 3.405 ns with 443.8 mV of fall at SAE and
+the delay-chain mode in 3.417 ns with 456.6 mV, and all 80 bits read on both sides of the change are
 right. At the other corners the model bench compares the modes from its block runs: the delay
-chain leaves 306 mV of fall at ss and 811 mV at ff, the replica 393 to 482 mV at every corner. At ss,
--40 C the replica mode reads in 3.12 ns, 0.23 ns later than the delay chain did in the macro before
-the replica (2.89 ns), and the model puts its own two modes 0.20 ns apart there. The 0.2 ns budget
-is held at ss, 85 C, where the access row is tightest.
+chain leaves 315 mV of fall at ss and 840 mV at ff, the replica 401 to 490 mV at every corner. At
+ss, -40 C the replica mode reads in 3.26 ns, and the model puts its own two modes 0.19 ns
+apart there. The 0.2 ns budget is held at ss, 85 C, where the access row is tightest.
 
 ![Fall of a 0-reading RBL at SAE](doc/sense_fall.png)
 
@@ -282,23 +281,24 @@ tt only it runs the same six cycles on the whole macro in transistors, and print
 
 | Corner | t_wl | t_rwl | t_sae, replica / chain | I_read | C_RBL / C_RRBL | V_M | t_det |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.221 ns | 1.234 ns | 1.616 / 1.684 ns | 48.9 uA | 40.7 / 41.3 fF | 0.668 V | 0.307 ns |
-| ss, 1.08 V, -40 C | 1.700 ns | 1.720 ns | 2.368 / 2.171 ns | 26.6 uA | 40.8 / 41.0 fF | 0.570 V | 0.516 ns |
-| ff, 1.32 V, 85 C | 1.001 ns | 1.010 ns | 1.270 / 1.453 ns | 72.8 uA | 40.6 / 41.4 fF | 0.766 V | 0.208 ns |
-| sf, 1.08 V, -40 C | 1.402 ns | 1.415 ns | 1.916 / 1.818 ns | 31.3 uA | 40.9 / 41.3 fF | 0.620 V | 0.400 ns |
-| fs, 1.08 V, 85 C | 1.583 ns | 1.601 ns | 2.088 / 2.187 ns | 37.2 uA | 40.9 / 41.5 fF | 0.572 V | 0.393 ns |
+| tt, 1.2 V, 27 C | 1.235 ns | 1.248 ns | 1.624 / 1.698 ns | 48.1 uA | 38.8 / 39.6 fF | 0.668 V | 0.304 ns |
+| ss, 1.08 V, -40 C | 1.721 ns | 1.741 ns | 2.379 / 2.190 ns | 26.2 uA | 39.0 / 39.3 fF | 0.570 V | 0.510 ns |
+| ff, 1.32 V, 85 C | 1.010 ns | 1.019 ns | 1.276 / 1.465 ns | 71.7 uA | 38.8 / 39.7 fF | 0.766 V | 0.206 ns |
+| sf, 1.08 V, -40 C | 1.427 ns | 1.439 ns | 1.934 / 1.840 ns | 30.9 uA | 39.1 / 39.5 fF | 0.620 V | 0.397 ns |
+| fs, 1.08 V, 85 C | 1.599 ns | 1.617 ns | 2.097 / 2.202 ns | 36.6 uA | 39.0 / 39.7 fF | 0.572 V | 0.389 ns |
 
 | Corner | t_0 | tau | t_q | Fall at SAE, replica / chain | Model access, replica / chain |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.260 ns | 0.028 ns | 0.082 ns | 474 / 556 mV | 2.023 / 2.092 ns |
-| ss, 1.08 V, -40 C | 0.469 ns | 0.040 ns | 0.129 ns | 434 / 306 mV | 3.054 / 2.857 ns |
-| ff, 1.32 V, 85 C | 0.186 ns | 0.022 ns | 0.059 ns | 482 / 811 mV | 1.568 / 1.751 ns |
-| sf, 1.08 V, -40 C | 0.377 ns | 0.035 ns | 0.106 ns | 393 / 318 mV | 2.476 / 2.377 ns |
-| fs, 1.08 V, 85 C | 0.318 ns | 0.035 ns | 0.103 ns | 459 / 550 mV | 2.587 / 2.686 ns |
+| tt, 1.2 V, 27 C | 0.218 ns | 0.025 ns | 0.086 ns | 482 / 573 mV | 1.987 / 2.060 ns |
+| ss, 1.08 V, -40 C | 0.394 ns | 0.035 ns | 0.133 ns | 442 / 315 mV | 2.983 / 2.794 ns |
+| ff, 1.32 V, 85 C | 0.154 ns | 0.020 ns | 0.064 ns | 490 / 840 mV | 1.542 / 1.731 ns |
+| sf, 1.08 V, -40 C | 0.313 ns | 0.031 ns | 0.114 ns | 401 / 327 mV | 2.430 / 2.336 ns |
+| fs, 1.08 V, 85 C | 0.268 ns | 0.031 ns | 0.104 ns | 467 / 565 mV | 2.538 / 2.642 ns |
 
 The model's t_det is larger than the replica testbench's, because the six ports carry less than
 six times I_read while RRWL is still rising, and t_det takes up the difference. At tt the
-transistors give 2.060 ns, so the model is 1.79% fast. The read margin is 45 mV at every corner in
+transistors give 2.110 ns, so the model is 5.83% fast: its block runs have every block on VDD,
+while in the macro the periphery sits on VDDP, which the clock edge pulls down. The read margin is 45 mV at every corner in
 both modes, set by a 1, whose RBL stays at VDD 120 mV above VREF. The planted slip in the replica
 slice (the detector reading RRWL) takes the replica mode's margin to -62.9 mV at sf and below zero
 at every corner. The planted slip in the control block (SAE's delay-chain input on the early tap)
