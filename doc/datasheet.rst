@@ -265,19 +265,19 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Read access, CLK edge to last Q, 1.08 V, -40 C and 85 C
      - at most 5 ns
-     - 3.40 ns
+     - 3.46 ns
      - ss, 85 C
      - extracted array
      - sonde_ram
    * - Sense amplifier offset sigma, untrimmed, 30 samples
      - at most 10 mV
-     - 7.84 mV
+     - 6.33 mV
      - ff
      - schematic, extracted wire loads
      - sonde_ram
    * - Sense amplifier offset sigma, typical, 30 samples
      - at most 7.5 mV
-     - 6.35 mV
+     - 5.44 mV
      - tt
      - schematic, extracted wire loads
      - sonde_ram
@@ -325,7 +325,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V
      - at most 400 nA
-     - 349.6 nA
+     - 350.7 nA
      - ff, 1.32 V
      - extracted array
      - sonde_ram
@@ -343,7 +343,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Largest unselected wordline over VDD through sleep and a forced wake
      - at most 0.1
-     - 0.019
+     - 0.021
      - ff, 1.32 V
      - extracted array
      - sonde_ram
@@ -385,13 +385,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Active power, 50 MHz, alternating read and write, 1.2 V, 27 C
      - at most 150 uW
-     - 106.1 uW
+     - 111.2 uW
      - tt
      - extracted array
      - sonde_ram
    * - Same, with 30 uW kept for the drawn periphery's wires
      - at most 120 uW
-     - 106.1 uW
+     - 111.2 uW
      - tt
      - extracted array
      - sonde_ram
@@ -415,31 +415,31 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_array
    * - Fall of a 0-reading RBL at SAE, replica testbench
      - at least 195 mV
-     - 373.5 mV
+     - 363.9 mV
      - sf
      - schematic read path, extracted wire loads
      - sonde_ram
    * - Same, mean - 3 sigma, 30 samples
      - at least 195 mV
-     - 317.1 mV
+     - 309.0 mV
      - sf
      - schematic read path, extracted wire loads
      - sonde_ram
    * - Fall of a 0-reading RBL at SAE, whole macro, 1.08 V, -40 C and 85 C
      - at least 195 mV
-     - 349.7 mV
+     - 362.7 mV
      - sf, 85 C
      - extracted array
      - sonde_ram
    * - RRBL against RBL, capacitance over the top fifth of the swing
      - at most 2 fF
-     - 1.36 fF
-     - ff
+     - 1.08 fF
+     - sf
      - schematic slice, extracted wire loads
      - sonde_ram
    * - Read access in the delay-chain mode, 1.08 V, 85 C
      - at most 5 ns
-     - 3.42 ns
+     - 3.46 ns
      - ss
      - extracted array
      - sonde_ram
@@ -451,13 +451,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Read access, replica mode less delay-chain mode, 1.08 V, 85 C
      - at most 0.2 ns
-     - -0.01 ns
+     - -0.02 ns
      - ss
      - extracted array
      - sonde_ram
    * - Model read access against transistors, 1.2 V, 27 C
      - at most 15%
-     - 5.83%
+     - 5.95%
      - tt
      - model, extracted array
      - sonde_ram
@@ -469,7 +469,7 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Model read access, CLK edge to last Q
      - at most 5 ns
-     - 2.98 ns
+     - 3.05 ns
      - ss
      - model
      - sonde_ram
@@ -543,8 +543,8 @@ stay on VDD. The project row ``sleep_current`` holds the total at ff, 85 C, 1.32
      - 351.8 nA
 
 Both columns come from the operating point of the sleeping macro in the ``sleep_current`` bench
-(``make sleep_current``), which agrees with the retention run's settled window to 0.1 nA (351.9 nA
-in ``signoff sim signoff/sonde_ram.toml retention --corner ff --at vdd=1.32``). Of the 99.9 nA on
+(``make sleep_current``, the second column and the plot run before the power cut was merged). The
+retention run's settled window in the CI run of commit 8296173 gives 350.7 nA. Of the 99.9 nA on
 VDD, the 16 output latches take about 56 nA and the sleep control about 34 nA, in operating points
 of those blocks alone. Each of the two SLEEP registers leaks 3.9 nA against 32 nA for the kit's
 sg13g2_dfrbp_1 (``make sleep_register``).
@@ -566,38 +566,38 @@ VDDP sits at 0.9 mV.
      - Hold SNM at 0.6 V, mean - 3 sigma
      - SNM over noise, -40 C / 85 C
    * - tt
-     - 2.52 / 2.67 ns
-     - 401 / 391 mV
+     - 2.64 / 2.78 ns
+     - 423 / 407 mV
      - 0.790 / 0.935 V
-     - 5.41 mV
+     - 5.44 mV
      - 220 mV
      - 106 / 80
    * - ss
-     - 3.12 / 3.30 ns
-     - 410 / 404 mV
+     - 3.34 / 3.46 ns
+     - 432 / 421 mV
      - 0.798 / 0.968 V
-     - 4.88 mV
+     - 4.84 mV
      - 232 mV
      - 103 / 81
    * - ff
-     - 2.00 / 2.18 ns
-     - 388 / 371 mV
+     - 2.10 / 2.27 ns
+     - 405 / 386 mV
      - 0.645 / 0.773 V
-     - 6.31 mV
+     - 6.33 mV
      - 199 mV
      - 108 / 76
    * - sf
-     - 2.54 / 2.69 ns
-     - 359 / 350 mV
-     - 0.774 / 0.905 V
+     - 2.66 / 2.80 ns
+     - 376 / 363 mV
+     - not measured / 0.905 V
      - 4.95 mV
      - 217 mV
      - 97 / 78
    * - fs
-     - 2.50 / 2.67 ns
-     - 449 / 436 mV
+     - 2.64 / 2.79 ns
+     - 477 / 457 mV
      - 0.728 / 0.876 V
-     - 5.58 mV
+     - 5.59 mV
      - 193 mV
      - 99 / 73
 
@@ -622,7 +622,7 @@ switch keeps only what it draws itself. You can repeat the split with ``make pow
      - aaa1d0b
      - 1c7620a
      - 5606b81
-     - Gated periphery
+     - fec9a82
    * - Control
      - 1548.3
      - 1498.7
@@ -725,14 +725,16 @@ adding to the one before. Commit e73d080 is the design before any cut. Commit aa
 sense amplifier, precharge, replica slice and write driver for energy, with the reasons beside each
 device. In 1c7620a the control block's write data registers take their clock from a clock gate that
 EN and WE open, and buf_4 cells drive the internal clock and PCH_B. In 5606b81 the write bitlines
-hold the registered data between writes instead of falling after each one. The last column is this
-version, with the periphery on VDDP and VDDPRE, PCH_B driven from VDD by the sleep control, the
-output latches sized for leakage and the wordline clamps (``make power_breakdown`` on the commit of
-this datasheet). There a write cycle draws 1744 fJ and a read cycle 2441 fJ, and the sense
-amplifiers draw 60 fJ a column in a read. The sleep control's share is almost all the PCH_B
-driver. The headers' small negative share is charge that reaches VDDP through their gate overlap
-from the SLEEP_R driver, which the sleep control counts. The power bench gives 104.63 uW at tt, the
-same total as the split, against the 120 uW of the project row ``active_power_margin``.
+hold the registered data between writes instead of falling after each one. The last column is the
+macro with its periphery on VDDP and VDDPRE, PCH_B driven from VDD by the sleep control, the output
+latches sized for leakage and the wordline clamps (commit fec9a82, ``make power_breakdown``). There
+a write cycle drew 1744 fJ and a read cycle 2441 fJ. The sleep control's share is almost all the
+PCH_B driver. The headers' small negative share is charge that reaches VDDP through their gate
+overlap from the SLEEP_R driver, which the sleep control counts. That version still had the 0.6 um
+precharge devices and the 10 um sense amplifier pair of aaa1d0b, with which the pattern and
+retention runs stopped on VREF at several corners. This version has them back at 1 um and 12 um
+(see the design failure notes), and its power run in the sign-off gives 111.2 uW at tt against
+the 120 uW of the project row ``active_power_margin``. The split was not run again on this version.
 
 Timing modes
 ------------
@@ -761,39 +763,37 @@ extracted wire loads, and from the access testbench on the whole macro with the 
      - 0.668 V
      - 0.251 ns
      - 0.394 ns
-     - 448 mV
-     - 401 / 391 mV
+     - 450 mV
+     - 423 / 407 mV
    * - ss, 1.08 V, -40 C
      - 0.570 V
-     - 0.411 ns
-     - 0.666 ns
-     - 415 mV
-     - 410 / 404 mV
+     - 0.410 ns
+     - 0.667 ns
+     - 416 mV
+     - 432 / 421 mV
    * - ff, 1.32 V, 85 C
      - 0.766 V
      - 0.176 ns
      - 0.269 ns
-     - 442 mV
-     - 388 / 371 mV
+     - 444 mV
+     - 405 / 386 mV
    * - sf, 1.08 V, -40 C
      - 0.620 V
      - 0.325 ns
      - 0.514 ns
-     - 363 mV
-     - 359 / 350 mV
+     - 364 mV
+     - 376 / 363 mV
    * - fs, 1.08 V, 85 C
      - 0.572 V
      - 0.321 ns
-     - 0.504 ns
-     - 441 mV
-     - 449 / 436 mV
+     - 0.505 ns
+     - 442 mV
+     - 477 / 457 mV
 
 A 0 needs 195 mV of fall: VREF lies 120 mV below VDD, and 75 mV covers six times the offset sigma
-limit and the mean offset. Over 30 mismatch samples at sf the fall has a mean - 3 sigma of 290 mV.
-On the whole macro at ss, 85 C, 1.08 V the replica mode reads in 3.28 ns and the delay-chain mode
-in 3.34 ns. From its block runs, the model gives the delay-chain mode 306 mV of fall at ss and
-811 mV at ff, where the replica mode keeps 393 to 482 mV at every corner. At ss, -40 C the replica
-mode reads about 0.2 ns later than the delay chain (3.12 ns on the whole macro).
+limit and the mean offset. Over 30 mismatch samples at sf the fall has a mean - 3 sigma of 309 mV.
+On the whole macro at ss, 85 C, 1.08 V the replica mode reads in 3.44 ns and the delay-chain mode
+in 3.46 ns. At ss, -40 C the replica mode reads in 3.34 ns on the whole macro.
 
 Plots
 -----
@@ -870,54 +870,54 @@ bound, reads as X, and so does a read at the edge that changes TSEL.
      - t_0 / tau / t_q
      - Access, replica / chain
    * - tt, 1.2 V, 27 C
-     - 1.221 / 1.234 ns
-     - 1.616 / 1.684 ns
-     - 48.9 uA
+     - 1.235 / 1.248 ns
+     - 1.630 / 1.698 ns
+     - 48.8 uA
      - 40.7 / 41.3 fF
      - 0.668 V
      - 0.307 ns
-     - 0.260 / 0.028 / 0.082 ns
-     - 2.023 / 2.092 ns
+     - 0.249 / 0.026 / 0.085 ns
+     - 2.023 / 2.091 ns
    * - ss, 1.08 V, -40 C
-     - 1.700 / 1.720 ns
-     - 2.368 / 2.171 ns
-     - 26.6 uA
+     - 1.721 / 1.741 ns
+     - 2.389 / 2.190 ns
+     - 26.5 uA
      - 40.8 / 41.0 fF
      - 0.570 V
      - 0.516 ns
-     - 0.469 / 0.040 / 0.129 ns
-     - 3.054 / 2.857 ns
+     - 0.446 / 0.040 / 0.132 ns
+     - 3.054 / 2.855 ns
    * - ff, 1.32 V, 85 C
-     - 1.001 / 1.010 ns
-     - 1.270 / 1.453 ns
-     - 72.8 uA
+     - 1.010 / 1.018 ns
+     - 1.279 / 1.465 ns
+     - 72.7 uA
      - 40.6 / 41.4 fF
      - 0.766 V
      - 0.208 ns
-     - 0.186 / 0.022 / 0.059 ns
-     - 1.568 / 1.751 ns
+     - 0.174 / 0.021 / 0.065 ns
+     - 1.569 / 1.755 ns
    * - sf, 1.08 V, -40 C
-     - 1.402 / 1.415 ns
-     - 1.916 / 1.818 ns
-     - 31.3 uA
+     - 1.426 / 1.439 ns
+     - 1.941 / 1.840 ns
+     - 31.2 uA
      - 40.9 / 41.3 fF
      - 0.620 V
-     - 0.400 ns
-     - 0.377 / 0.035 / 0.106 ns
-     - 2.476 / 2.377 ns
+     - 0.401 ns
+     - 0.359 / 0.033 / 0.116 ns
+     - 2.487 / 2.386 ns
    * - fs, 1.08 V, 85 C
-     - 1.583 / 1.601 ns
-     - 2.088 / 2.187 ns
-     - 37.2 uA
+     - 1.598 / 1.615 ns
+     - 2.103 / 2.202 ns
+     - 37.1 uA
      - 40.9 / 41.5 fF
      - 0.572 V
-     - 0.393 ns
-     - 0.318 / 0.035 / 0.103 ns
-     - 2.587 / 2.686 ns
+     - 0.394 ns
+     - 0.302 / 0.032 / 0.105 ns
+     - 2.581 / 2.679 ns
 
-At tt the whole macro in transistors reads in 2.060 ns over the same six access cycles, so the
-model is 1.79% fast. You can use the model in your own simulation with its typical parameters,
-which are its defaults.
+At tt the whole macro in transistors reads in 2.151 ns over the same six access cycles, so the
+model is 5.95% fast, because its block runs have every block on VDD while the macro has VDDP.
+You can use the model in your own simulation with its typical parameters, which are its defaults.
 
 Self-test controller
 --------------------

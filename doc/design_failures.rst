@@ -389,6 +389,14 @@ The CI run after the power cut stopped three pattern runs (ss at 1.231 us, ff at
 pattern deck with an ideal 1 kOhm in place of the poly resistor stopped at the same 351.48 ns, so
 the resistor's model is not the cause. The same deck with the RBL, REF and RRBL precharge devices
 back at 1 um ran through 420 ns. Copies with reltol=1e-4, and with abstol=1e-13 and
-chgtol=1e-16, ran more slowly and were stopped before that time. The precharge devices are back at
-1 um, as before the power cut, and the whole-macro runs at those corners were repeated (see the
-README for their figures).
+chgtol=1e-16, ran more slowly and were stopped before that time. With the precharge devices back at
+1 um the fs pattern run read its 512 bits, but the ff run still stopped, at 1.111 us, about 1 ns
+after a read edge, as the others had. The sense amplifier's input pair and latch are therefore back
+at their sizes before the power cut too (12 um pair, 3 um latch NMOS, 1 um latch PMOS), which the
+macro ran at every corner with before. The retention run at tt, 1.32 V stopped on VREF as well,
+see the simulation time notes. In the CI run of the version with both back at their earlier sizes
+(commit 8296173) the pattern run at ss (633 ns), the retention run at sf, 1.08 V (2.00016 ms) and
+the sleep entry run at ss (132 ns) stopped the same way, while every other run passed. A copy of the
+ss pattern deck with 10 fF added on VREF stopped earlier (121 ns), and one with reltol=5e-4 ran
+2.5 times slower and was stopped before the end. The cause inside the solver was not found, and
+the rows of those runs stand in the pending list.

@@ -559,3 +559,71 @@ retention run is made at both supplies. Its gain would be coverage (the word wri
 sleep then survives the whole 2 ms at both supplies), not CPU. A folded run must also settle
 VDDA from VDD instead of from its operating point, which costs little, since the 2 ms window takes
 122 time points. The fold was not made, since it saves at most 5 CPU minutes.
+
+The gated periphery
+-------------------
+
+The gated periphery adds about 300 devices to every whole-macro run (the two headers, the sleep
+control and its registers, the wordline clamps and the clock gate) and no whole-macro run: its
+sleep current and wake checks ride on the retention run, and the sleep current against
+temperature (``make sleep_current``) and the power split (``make power_breakdown``) run outside
+CI. The clamp bench gains the 30 samples of its retention current row. The wall time of each run
+in the sign-off of the ``.ci/run`` of commit 8296173 on this machine (8 cores, one ngspice thread a
+run), beside the same figures from the run of commit 3100d6a:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - CPU in all, commit 3100d6a
+     - CPU in all, commit 8296173
+   * - pattern
+     - 5
+     - 157.1 min
+     - 113.4 min, one run stopped at 633 ns
+   * - retention
+     - 10
+     - 138.0 min
+     - 102.2 min, one run stopped just after wake
+   * - access
+     - 10
+     - 80.1 min
+     - 64.0 min
+   * - sleep_entry
+     - 5
+     - 19.3 min
+     - 13.2 min, one run stopped at 132 ns
+   * - clamp
+     - 60, then 90
+     - 
+     - 11.2 min
+   * - sa_offset
+     - 155
+     - 
+     - 10.3 min
+   * - power
+     - 1
+     - 8.2 min
+     - 7.5 min
+   * - model
+     - 5
+     - 8.8 min
+     - 7.3 min
+   * - access_modes
+     - 1
+     - 7.4 min
+     - 5.3 min
+   * - hold_snm, clamp_startup, replica, the others
+     - 
+     - 
+     - 12.9 min
+   * - whole run
+     - 
+     - 477 CPU minutes, 69.7 minutes
+     - 343 CPU minutes, 57.3 minutes
+
+The pattern, retention and access runs took a quarter less CPU than in the run of commit 3100d6a,
+though they hold more devices. The access step accounts for a little of it and the three runs that
+stopped early for some more; the rest was not profiled. The two CI runs were made on this kind of
+machine on different days. The aim of 200 CPU minutes is still missed.

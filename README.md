@@ -67,48 +67,55 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse, 512 bits, typical | at least 512 | 512 bits | tt | extracted array |
-| Checkerboard and inverse, every corner | at least 512 | 512 bits | every corner | extracted array |
-| Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.40 ns | ss, 85 C | extracted array |
-| Sense amplifier offset sigma, 30 samples | at most 10 mV | 7.84 mV | ff | schematic, extracted wire loads |
-| Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 6.35 mV | tt | schematic, extracted wire loads |
+| Checkerboard and inverse, every corner (not run at ss, see below) | at least 512 | 512 bits | tt, ff, sf, fs | extracted array |
+| Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.46 ns | ss, 85 C | extracted array |
+| Sense amplifier offset sigma, 30 samples | at most 10 mV | 6.33 mV | ff | schematic, extracted wire loads |
+| Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 5.44 mV | tt | schematic, extracted wire loads |
 | REF against RBL, total capacitance | at most 0.3 fF | 0.098 fF | ff | schematic, extracted wire loads |
-| Clamped array supply in retention | at least 0.6 V | 0.645 V | ff, 1.08 V | extracted array |
+| Clamped array supply in retention (not run at sf, 1.08 V) | at least 0.6 V | 0.645 V | ff, 1.08 V | extracted array |
 | Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.632 V | ff, 1.08 V | schematic clamp, extracted array |
 | Array supply after power-up in sleep | at least 0.6 V | 0.645 V | ff, 1.08 V | schematic clamp, extracted array |
 | Array supply after power-up in sleep, 1.32 V, -40 C | at least 0.6 V | 0.912 V | ff | schematic clamp, extracted array |
 | Retention current, ff, 85 C, 1.32 V | at most 300 nA | 246 nA | ff, 1.32 V | extracted array |
-| Data after sleep and wake | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
-| Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 349.6 nA | ff, 1.32 V | extracted array |
+| Data after sleep and wake (not run at sf, 1.08 V) | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
+| Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 350.7 nA | ff, 1.32 V | extracted array |
 | Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending) | at most 300 nA | 325.0 nA | ff, 1.32 V | schematic clamp, extracted array |
 | VDDP over VDD before the first access after wake, ss, -40 C, 1.08 V | at least 0.98 | 1.000 | ss | extracted array |
-| Largest unselected wordline over VDD through sleep and a forced wake | at most 0.1 | 0.019 | ff, 1.32 V | extracted array |
-| Q bits held through sleep and a forced wake | at least 16 | 16 | every corner, both supplies | extracted array |
+| Largest unselected wordline over VDD through sleep and a forced wake (not run at sf, 1.08 V) | at most 0.1 | 0.021 | ff, 1.32 V | extracted array |
+| Q bits held through sleep and a forced wake (not run at sf, 1.08 V) | at least 16 | 16 | every corner, both supplies | extracted array |
 | Hold SNM, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 193 mV | fs | extracted tile |
 | Hold SNM, 0.5 V, 85 C, mean - 3 sigma (stretch) | at least 40 mV | 149 mV | fs | extracted tile |
 | Hold SNM over RMS latch noise, 0.6 V (.noise estimate) | at least 10 | 73 | fs, 85 C | extracted tile, schematic inverter |
-| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 106.1 uW | tt | extracted array |
-| Same, with 30 uW kept for the drawn periphery's wires | at most 120 uW | 106.1 uW | tt | extracted array |
-| Word written just before sleep entry, read after wake | at least 16 bits | 16 bits | every corner | extracted array |
-| Q bits held through that write, sleep entry and wake | at least 16 bits | 16 bits | every corner | extracted array |
-| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 373.5 mV | sf | schematic read path, extracted wire loads |
-| Same, mean - 3 sigma, 30 samples | at least 195 mV | 317.1 mV | sf | schematic read path, extracted wire loads |
-| Fall of a 0-reading RBL at SAE, whole macro, 1.08 V | at least 195 mV | 349.7 mV | sf, 85 C | extracted array |
-| RRBL against RBL, capacitance over the top fifth of the swing | at most 2 fF | 1.36 fF | ff | schematic slice, extracted wire loads |
-| Read access in the delay-chain mode, ss, 85 C, 1.08 V | at most 5 ns | 3.42 ns | ss | extracted array |
+| Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 111.2 uW | tt | extracted array |
+| Same, with 30 uW kept for the drawn periphery's wires | at most 120 uW | 111.2 uW | tt | extracted array |
+| Word written just before sleep entry, read after wake (not run at ss) | at least 16 bits | 16 bits | every corner | extracted array |
+| Q bits held through that write, sleep entry and wake (not run at ss) | at least 16 bits | 16 bits | every corner | extracted array |
+| Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 363.9 mV | sf | schematic read path, extracted wire loads |
+| Same, mean - 3 sigma, 30 samples | at least 195 mV | 309.0 mV | sf | schematic read path, extracted wire loads |
+| Fall of a 0-reading RBL at SAE, whole macro, 1.08 V | at least 195 mV | 362.7 mV | sf, 85 C | extracted array |
+| RRBL against RBL, capacitance over the top fifth of the swing | at most 2 fF | 1.08 fF | sf | schematic slice, extracted wire loads |
+| Read access in the delay-chain mode, ss, 85 C, 1.08 V | at most 5 ns | 3.46 ns | ss | extracted array |
 | Bits read on both sides of a TSEL change, ss, 85 C, 1.08 V | at least 80 | 80 | ss | extracted array |
-| Replica-mode access less delay-chain access, ss, 85 C, 1.08 V | at most 0.2 ns | -0.01 ns | ss | extracted array |
+| Replica-mode access less delay-chain access, ss, 85 C, 1.08 V | at most 0.2 ns | -0.02 ns | ss | extracted array |
 | Write margin, every sample, sf, -40 C, 1.08 V | above 0 mV | 303 mV | sf | schematic cell |
 | Write margin sigma over mean, sf, -40 C, 1.08 V | at most 0.2 | 0.063 | sf | schematic cell |
 | Hold SNM of the drawn tile alone, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 220 mV | tt | extracted tile (`sonde_array.toml`) |
-| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 5.83% | tt | model and extracted array |
+| Model read access against transistors, tt, 1.2 V, 27 C | at most 15% | 5.95% | tt | model and extracted array |
 | Model read margin at SAE beyond the 75 mV offset allowance | at least 0 mV | 45 mV | every corner | model |
 | Same, delay-chain mode | at least 0 mV | 45 mV | every corner | model |
-| Model read access, clock edge to last Q | at most 5 ns | 2.98 ns | ss | model |
+| Model read access, clock edge to last Q | at most 5 ns | 3.05 ns | ss | model |
 | Self-test bench around the model: failed checks | 0 | 0 | | Verilator |
 | Self-test reset test: outputs unknown after reset | 0 | 0 | | Icarus Verilog |
 | Routed controller, worst setup slack, slow and fast, 5% derate | at least 0 ns | 11.33 ns | slow | OpenROAD |
 | Routed controller, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.128 ns | fast | OpenROAD |
 | Routed controller, routing and antenna violations | 0 | 0 | | OpenROAD |
+
+In the CI run of this version three whole-macro runs stopped with "timestep too small" on VREF
+and gave no figures: the pattern run at ss, the retention run at sf, 1.08 V and the sleep entry run
+at ss. That run ended SIGNOFF FAIL for them. Their rows were listed in `signoff/pending` after it,
+so a new run with the same results would end SIGNOFF OPEN, and the design failure notes record
+what was tried ("Pattern and retention runs stopped on VREF with
+0.6 um precharge devices").
 
 The write-margin rows, the sleep-entry rows, the typical-corner offset row, the REF row, the clamp
 rows but the locked retention supply, both start-up rows, the sleep-current and wake rows, the
@@ -117,25 +124,28 @@ are the project's own. The retention current over mismatch is not met, and stand
 `signoff/pending` with its three recorded attempts. The hold SNM row of the tile alone holds
 at the typical corner only, as its locked row asks.
 
-Read access per corner at 1.08 V in the replica mode (ns, -40 C / 85 C): tt 2.52 / 2.67, ss 3.12 /
-3.30, ff 2.00 / 2.18, sf 2.54 / 2.69, fs 2.50 / 2.67. The smallest RBL to REF difference at SAE is
-119.9 mV, set by a 1, against the 75 mV that six times the offset sigma limit and the 15 mV
-mean-offset bound need. A 0-reading RBL has fallen 350 to 449 mV at SAE. A 1 read right after
-writes of both data sits 22 to 23 mV above VDD at SAE, lifted by the precharge release, so the
-write bitlines do not pull it down. Offset sigma over 30 samples (mV): tt 5.41,
-ss 4.88, ff 6.31, sf 4.95, fs 5.58. VDDA in retention (V, 1.08 V / 1.32 V): tt 0.790 / 0.935, ss
-0.798 / 0.968, ff 0.645 / 0.773, sf 0.774 / 0.905, fs 0.728 / 0.876. The clamp's VDDA over 30
-samples at 1.08 V has mean - 3 sigma of 0.632 V at ff and 0.715 V at fs.
+Read access per corner at 1.08 V in the replica mode (ns, -40 C / 85 C): tt 2.64 / 2.78, ss 3.34 /
+3.46, ff 2.10 / 2.27, sf 2.66 / 2.80, fs 2.64 / 2.79. The smallest RBL to REF difference at SAE is
+124.5 mV, set by a 1, against the 75 mV that six times the offset sigma limit and the 15 mV
+mean-offset bound need. A 0-reading RBL has fallen 363 to 477 mV at SAE. A 1 read right after
+writes of both data sits 26 to 30 mV above VDD at SAE, lifted by the precharge release. Offset
+sigma over 30 samples (mV): tt 5.44, ss 4.84, ff 6.33, sf 4.95, fs 5.59. VDDA in retention (V,
+1.08 V / 1.32 V): tt 0.790 / 0.935, ss 0.798 / 0.968, ff 0.645 / 0.773, sf not measured (the
+1.08 V run stopped on VREF) / 0.905, fs 0.728 / 0.876. The clamp's VDDA over 30 samples at 1.08 V
+has mean - 3 sigma of 0.632 V at ff and 0.715 V at fs.
 
 Active power rose from 124 uW to 141 uW when the array was drawn, and to 149.1 uW with the replica
-read and the wire estimates on the drawn pitch. It is now 104.6 uW. A split of the power deck by
+read and the wire estimates on the drawn pitch. It is now 111.2 uW. A split of the power deck by
 each block's own supply branch (`make power_breakdown`, outside CI) showed the control block
 taking half of it, 1548 fJ a cycle, of which the 16 write data registers took 612 fJ. They now
 take their clock from a clock gate that EN and WE open, the write bitlines hold the registered
-data between writes, and the sense amplifier and write driver are sized for energy.
-With the periphery on VDDP a write cycle draws 1744 fJ and a read cycle 2441 fJ: control 945 fJ,
-sense amplifiers 481 fJ, precharge 192 fJ, write drivers 183 fJ, sleep control (the PCH_B driver)
-98 fJ and the rest 195 fJ, averaged over the cycles. The table by block is in the datasheet.
+data between writes, and the write driver's pull-up is narrower. With the periphery on VDDP
+(commit fec9a82, which still had narrower precharge devices and a narrower sense amplifier pair) a
+write cycle drew 1744 fJ and a read cycle 2441 fJ: control 945 fJ, sense amplifiers 481 fJ,
+precharge 192 fJ, write drivers 183 fJ, sleep control (the PCH_B driver) 98 fJ and the rest
+195 fJ, averaged over the cycles. The precharge and sense amplifier are back at their earlier
+sizes (see the design failure notes, "Pattern and retention runs stopped on VREF with 0.6 um
+precharge devices"). The table by block is in the datasheet.
 
 ## Timing modes
 
@@ -171,27 +181,26 @@ It prints the fall of the 0-reading RBL below VDD 20 ps before SAE crosses VDD/2
 
 | Corner | V_M | RRWL to V_M | Detector and SAE gate | SAE after RWL | Fall at SAE, testbench | Fall at SAE, whole macro, -40 C / 85 C | C_RRBL / C_RBL |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.668 V | 0.126 ns | 0.249 ns | 0.391 ns | 461.3 mV | TT_FALL | 41.05 / 39.76 fF |
-| ss, 1.08 V, -40 C | 0.570 V | 0.228 ns | 0.408 ns | 0.661 ns | 426.8 mV | SS_FALL | 41.13 / 39.82 fF |
-| ff, 1.32 V, 85 C | 0.766 V | 0.081 ns | 0.175 ns | 0.267 ns | 456.0 mV | FF_FALL | 41.06 / 39.70 fF |
-| sf, 1.08 V, -40 C | 0.620 V | 0.170 ns | 0.323 ns | 0.509 ns | 373.5 mV | SF_FALL | 41.22 / 39.86 fF |
-| fs, 1.08 V, 85 C | 0.572 V | 0.159 ns | 0.320 ns | 0.501 ns | 453.4 mV | FS_FALL | 41.20 / 39.93 fF |
+| tt, 1.2 V, 27 C | 0.668 V | 0.128 ns | 0.251 ns | 0.394 ns | 449.5 mV | 422.6 / 407.5 mV | 42.40 / 41.39 fF |
+| ss, 1.08 V, -40 C | 0.570 V | 0.231 ns | 0.410 ns | 0.667 ns | 415.6 mV | 432.2 / 421.2 mV | 42.48 / 41.44 fF |
+| ff, 1.32 V, 85 C | 0.766 V | 0.083 ns | 0.176 ns | 0.269 ns | 444.4 mV | 405.0 / 385.7 mV | 42.41 / 41.35 fF |
+| sf, 1.08 V, -40 C | 0.620 V | 0.173 ns | 0.325 ns | 0.514 ns | 363.9 mV | 376.1 / 362.7 mV | 42.58 / 41.50 fF |
+| fs, 1.08 V, 85 C | 0.572 V | 0.162 ns | 0.321 ns | 0.505 ns | 441.8 mV | 477.1 / 456.7 mV | 42.56 / 41.58 fF |
 
 The whole-macro figures come from the access bench at 1.08 V and each temperature. RRWL carries
 the 16 read gates of a real wordline but more wire (16.5 fF in the column and an estimated 9.2 fF
 from its driver beside the control block), so it rises from 10 to 90% in 0.16 ns at tt against
 0.13 ns for RWL, which delays SAE a little and errs on the safe side. Over 30
 mismatch samples of the replica ports, the detector, the read column and the gates at sf, the fall
-has a mean - 3 sigma of 317 mV, against the 195 mV that a 0 needs. The detector and SAE gate take
+has a mean - 3 sigma of 309 mV, against the 195 mV that a 0 needs. The detector and SAE gate take
 0.18 to 0.41 ns, just above their budget of 0.4 ns at ss, so about two thirds of the time from RWL
 to SAE does not track the cell.
 
 The access_modes run reads in both modes on the whole macro at ss, 85 C, 1.08 V, with TSEL raised
-in an idle cycle between them. The replica mode reads in 3.405 ns with 443.8 mV of fall at SAE and
-the delay-chain mode in 3.417 ns with 456.6 mV, and all 80 bits read on both sides of the change are
-right. At the other corners the model bench compares the modes from its block runs: the delay
-chain leaves 315 mV of fall at ss and 840 mV at ff, the replica 401 to 490 mV at every corner. At
-ss, -40 C the replica mode reads in 3.26 ns, and the model puts its own two modes 0.19 ns
+in an idle cycle between them. The replica mode reads in 3.442 ns and the delay-chain mode in
+3.460 ns, and all 80 bits read on both sides of the change are right. At the other corners the model bench compares the modes from its block runs: the delay
+chain leaves 304 mV of fall at ss and 813 mV at ff, the replica 392 to 481 mV at every corner. At
+ss, -40 C the replica mode reads in 3.34 ns, and the model puts its own two modes 0.20 ns
 apart there. The 0.2 ns budget is held at ss, 85 C, where the access row is tightest.
 
 ![Fall of a 0-reading RBL at SAE](doc/sense_fall.png)
@@ -228,7 +237,8 @@ drivers' NAND outputs lag VDDP as it rises.
 | Total at the VDD and VREF pins | 1719.7 nA | 351.8 nA |
 
 Both columns come from the operating point of the sleeping macro (`make sleep_current`, the
-`sleep_current` bench); the retention run's settled window gives 351.9 nA for the gated macro,
+`sleep_current` bench, the second column run before the power cut was merged, as was the plot
+below); the retention run's settled window in the CI run of commit 8296173 gives 350.7 nA,
 and the project row `sleep_current` holds it to at most 400 nA. The array's own retention current
 over mismatch is not met yet: the clamp bench gives 325.0 nA at mean + 3 sigma over 30 samples
 against 300 nA, because VDDA rises 128 mV between the supplies with the bias chain's current
@@ -238,9 +248,9 @@ The wake is checked in the retention run, so the gated periphery adds no whole-m
 run starts asleep with VDDP at 0 V, holds it for 2 ms and wakes the macro. At the wake edge every
 VDDP register is forced up, by switches on its latch nodes that open before CLK falls, as a write
 of word 15 with all ones at 1.32 V and as a read of word 0 at 1.08 V. At every corner and both
-supplies no unselected wordline rose above 0.02 VDD, Q held its preset until the first read, and
-the 256 bits read back after wake. VDDP came within 2% of VDD 3.2 ns after the wake edge at ff,
-1.08 V, well before the first access edge, and the project row `wake_vddp` holds it at ss, -40 C,
+supplies but sf, 1.08 V (whose run stopped on VREF) no unselected wordline rose above 0.021 VDD, Q
+held its preset until the first read, and the 256 bits read back after wake. VDDP came within 2%
+of VDD 2.9 to 8.4 ns after the wake edge, well before the first access edge, and the project row `wake_vddp` holds it at ss, -40 C,
 1.08 V. With the second register bypassed
 (`tests/faults/sleep_control_no_late_register.patch`) the forced write takes place in the wake
 cycle and a write wordline rises to VDD.
@@ -281,23 +291,23 @@ tt only it runs the same six cycles on the whole macro in transistors, and print
 
 | Corner | t_wl | t_rwl | t_sae, replica / chain | I_read | C_RBL / C_RRBL | V_M | t_det |
 |---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 1.235 ns | 1.248 ns | 1.624 / 1.698 ns | 48.1 uA | 38.8 / 39.6 fF | 0.668 V | 0.304 ns |
-| ss, 1.08 V, -40 C | 1.721 ns | 1.741 ns | 2.379 / 2.190 ns | 26.2 uA | 39.0 / 39.3 fF | 0.570 V | 0.510 ns |
-| ff, 1.32 V, 85 C | 1.010 ns | 1.019 ns | 1.276 / 1.465 ns | 71.7 uA | 38.8 / 39.7 fF | 0.766 V | 0.206 ns |
-| sf, 1.08 V, -40 C | 1.427 ns | 1.439 ns | 1.934 / 1.840 ns | 30.9 uA | 39.1 / 39.5 fF | 0.620 V | 0.397 ns |
-| fs, 1.08 V, 85 C | 1.599 ns | 1.617 ns | 2.097 / 2.202 ns | 36.6 uA | 39.0 / 39.7 fF | 0.572 V | 0.389 ns |
+| tt, 1.2 V, 27 C | 1.235 ns | 1.248 ns | 1.630 / 1.698 ns | 48.8 uA | 40.7 / 41.3 fF | 0.668 V | 0.307 ns |
+| ss, 1.08 V, -40 C | 1.721 ns | 1.741 ns | 2.389 / 2.190 ns | 26.5 uA | 40.8 / 41.0 fF | 0.570 V | 0.516 ns |
+| ff, 1.32 V, 85 C | 1.010 ns | 1.018 ns | 1.279 / 1.465 ns | 72.7 uA | 40.6 / 41.4 fF | 0.766 V | 0.208 ns |
+| sf, 1.08 V, -40 C | 1.426 ns | 1.439 ns | 1.941 / 1.840 ns | 31.2 uA | 40.9 / 41.3 fF | 0.620 V | 0.401 ns |
+| fs, 1.08 V, 85 C | 1.598 ns | 1.615 ns | 2.103 / 2.202 ns | 37.1 uA | 40.9 / 41.5 fF | 0.572 V | 0.394 ns |
 
 | Corner | t_0 | tau | t_q | Fall at SAE, replica / chain | Model access, replica / chain |
 |---|---|---|---|---|---|
-| tt, 1.2 V, 27 C | 0.218 ns | 0.025 ns | 0.086 ns | 482 / 573 mV | 1.987 / 2.060 ns |
-| ss, 1.08 V, -40 C | 0.394 ns | 0.035 ns | 0.133 ns | 442 / 315 mV | 2.983 / 2.794 ns |
-| ff, 1.32 V, 85 C | 0.154 ns | 0.020 ns | 0.064 ns | 490 / 840 mV | 1.542 / 1.731 ns |
-| sf, 1.08 V, -40 C | 0.313 ns | 0.031 ns | 0.114 ns | 401 / 327 mV | 2.430 / 2.336 ns |
-| fs, 1.08 V, 85 C | 0.268 ns | 0.031 ns | 0.104 ns | 467 / 565 mV | 2.538 / 2.642 ns |
+| tt, 1.2 V, 27 C | 0.249 ns | 0.026 ns | 0.085 ns | 473 / 554 mV | 2.023 / 2.091 ns |
+| ss, 1.08 V, -40 C | 0.446 ns | 0.040 ns | 0.132 ns | 433 / 304 mV | 3.054 / 2.855 ns |
+| ff, 1.32 V, 85 C | 0.174 ns | 0.021 ns | 0.065 ns | 481 / 813 mV | 1.569 / 1.755 ns |
+| sf, 1.08 V, -40 C | 0.359 ns | 0.033 ns | 0.116 ns | 392 / 316 mV | 2.487 / 2.386 ns |
+| fs, 1.08 V, 85 C | 0.302 ns | 0.032 ns | 0.105 ns | 459 / 548 mV | 2.581 / 2.679 ns |
 
 The model's t_det is larger than the replica testbench's, because the six ports carry less than
 six times I_read while RRWL is still rising, and t_det takes up the difference. At tt the
-transistors give 2.110 ns, so the model is 5.83% fast: its block runs have every block on VDD,
+transistors give 2.151 ns, so the model is 5.95% fast: its block runs have every block on VDD,
 while in the macro the periphery sits on VDDP, which the clock edge pulls down. The read margin is 45 mV at every corner in
 both modes, set by a 1, whose RBL stays at VDD 120 mV above VREF. The planted slip in the replica
 slice (the detector reading RRWL) takes the replica mode's margin to -62.9 mV at sf and below zero
@@ -453,40 +463,37 @@ CPU seconds.
 
 ## Simulation time
 
-The whole-macro benches simulate about 4,060 PSP devices and the extracted array's 8,546
-capacitors. The runs that judge a function (pattern, retention, sleep entry) take Gear and the
-default trtol, and power takes reltol=2e-3 as well, because it is an average. The access runs
-measure a time, so they keep trtol=1. The decks that start from an operating point hold the low
-node of every latch with `.ic` (`benches/initial_state.sp`), because a macro left to find its own
-operating point starts its cells metastable and stalls when they resolve. The CPU time of each run
-below is its wall time in the sign-off run of `.ci/run` on a clean clone of commit 3100d6a (8 cores,
-one ngspice thread each):
+The whole-macro benches simulate every PSP device of the macro and the extracted array's 8,546
+capacitors. The runs that judge a function (pattern, retention, sleep entry) and the power run take
+Gear and the default trtol. The access runs measure a time, so they keep trtol=1. The decks that
+start from an operating point hold the low node of every latch with `.ic`
+(`benches/initial_state.sp`), because a macro left to find its own operating point starts its cells
+metastable and stalls when they resolve. The CPU time of each run below is its wall time in the
+sign-off run of `.ci/run` on a clean clone of commit 8296173 (8 cores, one ngspice thread each):
 
 | Bench | Runs in CI | CPU a run | CPU in all | Minutes allowed |
 |---|---|---|---|---|
-| pattern (67 cycles) | 5 | 31.4 min | 157.1 min | 45 |
-| retention (2 ms settling, 21 cycles) | 10 | 13.8 min | 138.0 min | 30 |
-| access (11 cycles) | 10 | 8.0 min | 80.1 min | 20 |
-| access_modes (10 cycles, ss, 85 C) | 1 | 7.4 min | 7.4 min | 20 |
-| sleep_entry (8 cycles) | 5 | 3.9 min | 19.3 min | 20 |
-| power (22 cycles) | 1 | 8.2 min | 8.2 min | 20 |
-| model (a command; the transistor access at tt) | 5 | 5.3 min at tt, 53 s elsewhere | 8.8 min | 15 |
-| replica (a command) | 35 | 5.8 s | 3.4 min | 5 |
-| sa_offset (a command), and its planted fault | 155 and 30 | 5.2 s | 13.3 min | 5 |
-| clamp, clamp_startup | 60, 7 | 10.5 s, 40 s | 15.2 min | 5, 10 |
-| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.5 to 1.8 s | 5.1 min | 5 |
-| bist (Verilator and Icarus) | 1 | 18 s | 0.3 min | 30 |
-| bist_flow (OpenROAD, on every core) | 1 | 2.5 min of wall time | | 8 |
+| pattern (67 cycles) | 5 | 22.7 min | 113.4 min, one run stopped early | 45 |
+| retention (2 ms settling, 21 cycles, forced wake) | 10 | 10.2 min | 102.2 min, one run stopped early | 30 |
+| access (11 cycles) | 10 | 6.4 min | 64.0 min | 20 |
+| access_modes (10 cycles, ss, 85 C) | 1 | 5.3 min | 5.3 min | 20 |
+| sleep_entry (8 cycles) | 5 | 2.6 min | 13.2 min, one run stopped early | 20 |
+| power (22 cycles) | 1 | 7.5 min | 7.5 min | 20 |
+| model (a command; the transistor access at tt) | 5 | 1.5 min | 7.3 min | 15 |
+| replica (a command) | 35 | 4.6 s | 2.7 min | 5 |
+| sa_offset (a command) | 155 | 4.0 s | 10.3 min | 5 |
+| clamp, clamp_startup | 90, 7 | 7.5 s, 30 s | 14.7 min | 5, 10 |
+| hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.5 to 1.2 s | 4.9 min | 5 |
+| bist (Verilator and Icarus) | 1 | 13 s | 0.2 min | 30 |
+| bist_flow (OpenROAD, on every core) | 1 | 1.7 min of wall time | | 8 |
 
-That `.ci/run` took 69.7 minutes and 477 CPU minutes (28,465 s user and 156 s system, from
-`/usr/bin/time`; it printed 474m25s and 2m36s itself), and both configurations ended
-`SIGNOFF PASS`. The planted faults took 337 s on 8 cores. The machine was slower than the one of
-the earlier runs: a `.ci/run` of commit 47a36be, before the replica read, took 57.6 minutes and 439
-CPU minutes there, against 37.2 minutes and 277 CPU minutes before. On the same machine the replica
-read therefore adds 38 CPU minutes (8.7%), mostly in the pattern runs, the access_modes run and the
-planted faults (simulation time notes, "The replica-bitline read"). Both runs are far above the aim of 200 CPU minutes for
-CI, so a machine like this one with only 2 cores would need about 240 minutes, twice the 120
-after which CI is refused. The pattern and retention runs take 62% of it.
+That `.ci/run` took 57.3 minutes and 343 CPU minutes (20,392 s user and 168 s system, from
+`/usr/bin/time`). `sonde_array` ended `SIGNOFF PASS`, and `sonde_ram` ended `SIGNOFF FAIL` on the
+three runs that stopped on VREF, whose rows were listed in `signoff/pending` after the run, and the
+five planted faults were all caught (540 s on 8 cores). The run of commit 3100d6a had taken 69.7
+minutes and 477 CPU minutes. The aim of 200 CPU minutes for CI is still missed (simulation time notes, "The gated
+periphery"), and `sleep_current`, `power_breakdown`, `sleep_register` and `crossings` run outside
+CI as make targets.
 
 ## Ports
 
