@@ -12,7 +12,8 @@ XTAIL tail sae vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.6
 * 12 um / 0.2 um gives 2.4 um2 of gate, 3.6 mV of Vth mismatch across the pair. W/L 60 keeps
 * the overdrive low with the inputs near VDD, so the pair has gain over the latch's mismatch.
 * At L 0.13 um the 2 nm length mismatch added about 2 mV (30 samples at ff). A 10 um pair with a
-* 2 um latch saved 17 fJ a read, but with it the pattern run at ff stopped on VREF.
+* 2 um latch saved 17 fJ a read. It was withdrawn while the whole-macro runs' stops on VREF were
+* chased, and those stops went on without it.
 XINP dp rbl tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 XINN dn ref tail vss sg13_lv_nmos w=12u l=0.2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 

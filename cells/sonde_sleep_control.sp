@@ -13,13 +13,13 @@ XHOLD hold awake vdd vss sg13g2_inv_1
 
 * header, clamp, discharge and write driver gates
 * buf_2 leaks half as much as buf_4 in sleep, and its slower edge into the periphery header's
-* 0.5 pF of gate softens the inrush at wake. SLEEP_R also holds the write bitlines low in sleep.
+* gate (about 0.5 pF, estimated from its area) softens the inrush at wake. SLEEP_R also holds the write bitlines low in sleep.
 XSLEEPBUF sleep_r sleep_q vdd vss sg13g2_buf_2
 
 * precharge, off while asleep
 * On VDD so that PCH_B stays high in sleep. A low PCH_B would open the REF precharge device from
 * VREF into the discharged REF node.
 XPCH pch_n clk_int sleep_q vdd vss sg13g2_or2_1
-* buf_2 for the 33 precharge gates of 0.6 um, since it leaks half as much as buf_4 in sleep
+* buf_2 for the 33 precharge gates of 1 um, since it leaks half as much as buf_4 in sleep
 XPCHBUF pch_b pch_n vdd vss sg13g2_buf_2
 .ends sonde_sleep_control
