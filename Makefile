@@ -42,6 +42,7 @@ generated:
 	$(PYTHON) -m sonde.sleep_current deck > benches/op_sleep_current.sp
 	$(PYTHON) -m sonde.clamp deck > benches/tran_clamp.sp
 	$(PYTHON) -m sonde.clamp startup-deck > benches/tran_clamp_startup.sp
+	$(PYTHON) -m sonde.clamp entry-deck > benches/tran_clamp_entry.sp
 	$(PYTHON) -m sonde.model timing-deck > benches/tran_model_timing.sp
 	$(PYTHON) -m sonde.model column-deck > benches/tran_model_column.sp
 	$(PYTHON) -m sonde.model access-stimulus > benches/model_access_stimulus.sp

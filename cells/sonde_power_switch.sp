@@ -44,4 +44,16 @@ XMD3 vss vss tap2 tap2 sg13_lv_pmos w=0.3u l=26u ng=1 ad=0.102p as=0.102p pd=1.2
 * larger gate takes more charge from the gate node when the follower turns on at sleep entry, and
 * VDDA dips further below its clamped level.
 XMF vdd gate vdda vss sg13_lv_nmos w=3u l=1u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
+
+* gate preset and hold
+* Awake, XMS holds the follower's gate at VDD and the stack's taps sit above their levels in sleep,
+* so after entry the stack settles from above however soon sleep follows power-up. The 1 um length
+* keeps its leakage in sleep to 54 pA at ff, 85 C, 2% of the chain's current.
+XMS gate sleep vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* The gate alone is too small a node to ride out the taps' settling, because the chain is throttled
+* while they are high. The 0.22 pF MIM to VDD holds it and couples it up at power-up in sleep.
+* The 0.1 pF thick-oxide gate to VSS, which does not tunnel, keeps the share of a VDD step reaching
+* the gate near the clamp's own dependence on VDD.
+XCG vdd gate cap_cmim w=12u l=12u
+XMC vss gate vss vss sg13_hv_nmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends sonde_power_switch

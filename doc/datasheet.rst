@@ -176,9 +176,12 @@ three headers open: the array's PMOS header, and the thick-oxide headers of the 
 that feed the periphery (VDDP) and the bitline precharge (VDDPRE). The wordline and sense enables
 stay low, every wordline is clamped to VSS, the read bitlines discharge and the write bitlines are
 held low. VDDP and VDDPRE then collapse, and VDDA falls from VDD until the array leakage equals the
-clamp current and stays there, at 0.645 V to 0.968 V over the corners. At -40 C this takes hundreds
-of microseconds. Keep EN = 0 for as long as SLEEP is 1. CLK may keep running or stay low during
-sleep, and Q holds the last read word, because the output latches stay on VDD.
+clamp current and stays there, at 0.645 V to 0.968 V over the corners. The clamp's follower has
+its gate held at VDD while the macro is awake, so after entry its bias settles from above and VDDA
+never passes below that level. At ff, 85 C VDDA is within 10 mV of it about 40 us after entry,
+and at -40 C the fall takes hundreds of microseconds. Keep EN = 0 for as long as SLEEP is 1. CLK
+may keep running or stay low during sleep, and Q holds the last read word, because the output
+latches stay on VDD.
 
 What stays on VDD in sleep is small: two SLEEP registers of the project's own low-leakage design,
 the drivers of the header, clamp, discharge, write driver and precharge gates, and the 16 output
@@ -191,16 +194,23 @@ come up in any state, so a second register of SLEEP holds the read and write ena
 wordline clamps through the wake cycle: the command registered at the wake edge is ignored, and the
 first read or write is registered at the next edge, t_wake later. Q keeps the last word read before
 sleep until that read.
+
 Power-up
 ~~~~~~~~
 
-Power-up in sleep was simulated on the power switch and the extracted array alone, with VDD and the
-registered SLEEP rising together from 0 V in 10 us. VDDA is above 0.6 V 1 ms later at every
-corner. It passes 0.6 V within 24 us to 44 us, except at ss, -40 C, where it takes 381 us. The
-macro has no reset, so the registers, the array and Q start unknown. Treat the first edge as a
+The macro has no reset, so the registers, the array and Q start unknown. Treat the first edge as a
 wake, with SLEEP = 0 and EN = 0, and write each word before you read it. The late SLEEP register
-then blocks at most the command of that first edge. This sequence from
-power-up has not been simulated on the whole macro.
+then blocks at most the command of that first edge. Sleep may be entered at any edge after that,
+and no wait after power-up is needed. With VDD ramped from 0 V in 20 ns with the header on, the
+checkerboard held and sleep entered 2 us later, VDDA stays at or above 0.654 V over the 40 us
+after entry at every corner and both supplies, lowest at ff, 85 C, 1.08 V (project row
+``clamp_entry`` of the ``sonde_ram`` run).
+
+The registers may also come up asleep. Power-up in sleep was simulated with VDD and the registered
+SLEEP rising together from 0 V in 10 us. VDDA passes 0.6 V within 8.3 us to 11.4 us at every
+corner and is above 0.6 V 1 ms later (rows ``clamp_startup`` and ``clamp_startup_cold``). Both
+runs hold the power switch and the extracted array alone, and this sequence from power-up has not
+been simulated on the whole macro.
 
 Operating conditions
 --------------------
@@ -309,6 +319,12 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - at least 0.6 V
      - 0.912 V
      - ff
+     - schematic clamp, extracted array
+     - sonde_ram
+   * - Lowest VDDA over 40 us of sleep entered 2 us after power-up, 1.08 V and 1.32 V
+     - at least 0.6 V
+     - 0.654 V
+     - ff, 1.08 V
      - schematic clamp, extracted array
      - sonde_ram
    * - Retention current, ff, 85 C, 1.32 V

@@ -122,6 +122,12 @@ Cases raised later
      - CLK is held low for 2 ms while VDDA settles from the operating point of the sleeping macro,
        then three clock cycles run in sleep before the wake edge.
      - retention bench
+   * - 6
+     - Sleep entered 2 us after power-up at ff, 85 C, 1.08 V, before the clamp's bias settles.
+       VDDA falls to 0.394 V.
+     - high
+     - Awake, a switch holds the follower's gate at VDD. Capacitors hold it after entry.
+     - project row clamp_entry
 
 Findings on the landed macro and the drawn array
 ------------------------------------------------

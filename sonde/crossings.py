@@ -46,6 +46,7 @@ BLOCKS = [
     ("sense amplifier", "sa_offset", ["sa_offset"]),
     ("power switch", "clamp", ["clamp_mismatch"]),
     ("power switch", "clamp_startup", ["clamp_startup"]),
+    ("power switch", "clamp_entry", ["clamp_entry"]),
     ("replica read path", "replica", ["replica_fall", "replica_cap_match"]),
     ("whole macro", "access", ["read_access"]),
     ("read path, model", "model", ["model_read_margin", "model_read_margin_chain", "model_access"]),

@@ -44,6 +44,8 @@ FORCE_NS = 8.0
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 POWER_SWITCH = CELLS / "sonde_power_switch.sp"
 TERMINAL_CURRENTS = {"d": "ide", "g": "ige", "s": "ise", "b": "ibe"}
+CAPACITOR = "cap_cmim"
+CAPACITOR_PLATES = ("plus", "minus")
 
 # Instances of the array's power switch and of the gated rails' headers in the macro
 ARRAY_SWITCH = "xpower"
@@ -51,7 +53,11 @@ GATED_HEADERS = {"xheader": "sonde_periphery_header", "xheaderpre": "sonde_prech
 
 
 def supply_terminals(path=POWER_SWITCH, subckt="sonde_power_switch"):
-    """Every device terminal of a power switch on VDD, as (device, model, current name)."""
+    """Every device terminal of a power switch on VDD, as (device, model, current name).
+
+    A MIM capacitor (the kit's cap_cmim, plates PLUS and MINUS) carries only displacement current,
+    which is still part of the pin's current while a node moves, so its plate on VDD is listed too.
+    """
     terminals = []
     inside = False
     for line in Path(path).read_text().splitlines():
@@ -65,6 +71,11 @@ def supply_terminals(path=POWER_SWITCH, subckt="sonde_power_switch"):
             inside = False
             continue
         if inside and words[0][0] in "Xx":
+            if len(words) >= 4 and words[3] == CAPACITOR:
+                for plate, node in zip(CAPACITOR_PLATES, words[1:3]):
+                    if node == "vdd":
+                        terminals.append((words[0].lower(), CAPACITOR, plate))
+                continue
             if len(words) < 6 or not words[5].startswith("sg13_"):
                 raise ValueError(f"unexpected device line in {path}: {line}")
             for terminal, node in zip("dgsb", words[1:5]):
@@ -75,16 +86,23 @@ def supply_terminals(path=POWER_SWITCH, subckt="sonde_power_switch"):
     return terminals
 
 
-def supply_current(terminal_current, model):
+def supply_current(terminal_current, model, current=None):
     """Current from VDD into a device terminal.
 
     The kit's PSP devices report a terminal current flowing into the terminal for NMOS and out of
-    it for PMOS, so the PMOS sign is turned.
+    it for PMOS, so the PMOS sign is turned. A MIM capacitor reports the current through the series
+    resistor at its PLUS plate, which flows out of its MINUS plate.
     """
+    if model == CAPACITOR:
+        if current not in CAPACITOR_PLATES:
+            raise ValueError(f"a capacitor plate must be one of {CAPACITOR_PLATES}, not {current}")
+        return terminal_current if current == CAPACITOR_PLATES[0] else -terminal_current
     return -terminal_current if "pmos" in model else terminal_current
 
 
 def terminal_vector(device, model, current, instance=ARRAY_SWITCH):
+    if model == CAPACITOR:
+        return f"@r.xram.{instance}.{device}.r1[i]"
     return f"@n.xram.{instance}.{device}.n{model}[{current}]"
 
 
@@ -283,8 +301,8 @@ def main():
         return float(trapezoid(wave[quiet], time[quiet]) / (time[quiet][-1] - time[quiet][0]))
 
     def through(terminals):
-        return quiet_average(sum(supply_current(waves[name], model)
-                                 for name, (_, model, _, _) in zip(terminal_names(terminals), terminals)))
+        return quiet_average(sum(supply_current(waves[name], model, current)
+                                 for name, (_, model, current, _) in zip(terminal_names(terminals), terminals)))
 
     retention_current = through(array)
     header_current = through(header)

@@ -96,8 +96,8 @@ def main():
     values = {name: float(wave[0]) for name, wave in waves.items()}
 
     def through(terminals):
-        return sum(retention.supply_current(values[name], model)
-                   for name, (_, model, _, _) in zip(retention.terminal_names(terminals), terminals))
+        return sum(retention.supply_current(values[name], model, current)
+                   for name, (_, model, current, _) in zip(retention.terminal_names(terminals), terminals))
 
     vdd, vref = -values["i_vdd"], -values["i_vref"]
     print(f"sleep_current: VDDA {values['vdda']:.4f} V, VDDP {1e3 * values['vddp']:.1f} mV")

@@ -113,3 +113,56 @@ def test_startup_that_stops_early_raises(tmp_path):
     write_waves(tmp_path / clamp.WAVE_FILE, time, np.full_like(time, 1.08), np.full_like(time, 0.7))
     with pytest.raises(ValueError):
         clamp.startup(tmp_path)
+
+
+def entry_run(tmp_path, vdda, flip_at=None):
+    ramp, start, stop = clamp.entry_times()
+    time = np.linspace(0, stop, 2001)
+    vdd = np.where(time < ramp, 1.08 * time / ramp, 1.08)
+    sleep = np.where(time < start, 0.0, 1.08)
+    gate = np.full_like(time, 0.85)
+    write_waves(tmp_path / clamp.WAVE_FILE, time, vdd, sleep, vdda(time), gate)
+    for index, path in enumerate(clamp.ENTRY_CELL_FILES):
+        level = float(vdda(np.array([start if index == 0 else stop - 10e-9]))[0])
+        write_cells(tmp_path / path, vdda=level, flip=(2, 7) if flip_at == index else None)
+
+
+def awake_then_dip(time):
+    _, start, _ = clamp.entry_times()
+    after = np.clip(time - start, 0, None)
+    return np.where(time < start, 1.08, 0.65 + 0.43 * np.exp(-after / 0.3e-6) - 0.08 * np.exp(-after / 20e-6)
+                    * (1 - np.exp(-after / 1e-6)))
+
+
+def test_entry_gives_lowest_supply_after_entry(tmp_path, capsys):
+    print("VDDA falls from 1.08 V after entry and dips to about 0.59 V before settling at 0.65 V")
+    entry_run(tmp_path, awake_then_dip)
+    assert clamp.entry(tmp_path) == 0
+    out = capsys.readouterr().out
+    figure = float(out.split("vdda_entry_min_v = ")[1].split()[0])
+    assert 0.58 < figure < 0.6
+
+
+def test_entry_ignores_the_awake_supply(tmp_path, capsys):
+    print("VDD rising from 0 V before entry does not count as a low VDDA")
+    start = clamp.entry_times()[1]
+    entry_run(tmp_path, lambda time: np.where(time < start + 1e-6, 1.08 * np.minimum(time / 20e-9, 1), 0.7))
+    assert clamp.entry(tmp_path) == 0
+    assert "vdda_entry_min_v = 0.7000" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("moment", [0, 1])
+def test_entry_cell_off_rail_gives_no_figure(tmp_path, capsys, moment):
+    print(f"a flipped cell {'at entry' if moment == 0 else 'at the end'} voids the run")
+    entry_run(tmp_path, awake_then_dip, flip_at=moment)
+    assert clamp.entry(tmp_path) == 1
+    assert "vdda_entry_min_v" not in capsys.readouterr().out
+
+
+def test_entry_truncated_run_raises(tmp_path):
+    print("a run that ends before the sleep window does is an error")
+    ramp, start, stop = clamp.entry_times()
+    time = np.linspace(0, 0.5 * stop, 101)
+    write_waves(tmp_path / clamp.WAVE_FILE, time, time, time, time, time)
+    with pytest.raises(ValueError):
+        clamp.entry(tmp_path)

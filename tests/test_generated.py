@@ -28,6 +28,7 @@ GENERATED = [
     ("sonde.retention", "deck", "benches/tran_retention.sp"),
     ("sonde.clamp", "deck", "benches/tran_clamp.sp"),
     ("sonde.clamp", "startup-deck", "benches/tran_clamp_startup.sp"),
+    ("sonde.clamp", "entry-deck", "benches/tran_clamp_entry.sp"),
 ]
 
 

@@ -97,6 +97,25 @@ def test_supply_current_signs():
     assert supply_current(-12e-9, "sg13_lv_pmos") == pytest.approx(12e-9)
 
 
+def test_supply_terminals_list_a_capacitor_plate_on_vdd(tmp_path):
+    print("a MIM capacitor from VDD to the gate gives its PLUS plate; one between other nodes gives nothing")
+    netlist = tmp_path / "switch.sp"
+    netlist.write_text(
+        ".subckt sonde_power_switch vdd vdda sleep vss\n"
+        "XMF vdd gate vdda vss sg13_lv_nmos w=3u l=1u\n"
+        "XCG vdd gate cap_cmim w=12u l=12u\n"
+        "XCB gate vss cap_cmim w=5u l=5u\n.ends sonde_power_switch\n")
+    assert supply_terminals(netlist) == [("xmf", "sg13_lv_nmos", "ide"), ("xcg", "cap_cmim", "plus")]
+
+
+def test_capacitor_current_signs():
+    print("5 pA through the series resistor into a PLUS plate on VDD is drawn; on a MINUS plate it is returned")
+    assert supply_current(5e-12, "cap_cmim", "plus") == pytest.approx(5e-12)
+    assert supply_current(5e-12, "cap_cmim", "minus") == pytest.approx(-5e-12)
+    with pytest.raises(ValueError):
+        supply_current(5e-12, "cap_cmim", "ise")
+
+
 def test_forcing_sets_both_latches_of_every_vddp_register():
     print("the wake forces master and slave of every VDDP register, as a write or as a read by supply")
     from sonde import retention

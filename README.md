@@ -76,6 +76,7 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.632 V | ff, 1.08 V | schematic clamp, extracted array |
 | Array supply after power-up in sleep | at least 0.6 V | 0.645 V | ff, 1.08 V | schematic clamp, extracted array |
 | Array supply after power-up in sleep, 1.32 V, -40 C | at least 0.6 V | 0.912 V | ff | schematic clamp, extracted array |
+| Lowest array supply over 40 us of sleep entered 2 us after power-up | at least 0.6 V | 0.654 V | ff, 1.08 V | schematic clamp, extracted array |
 | Retention current, ff, 85 C, 1.32 V | at most 300 nA | 246 nA | ff, 1.32 V | extracted array |
 | Data after sleep and wake (not run at sf, 1.08 V) | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
 | Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 350.7 nA | ff, 1.32 V | extracted array |
@@ -118,11 +119,11 @@ what was tried ("Pattern and retention runs stopped on VREF with
 0.6 um precharge devices").
 
 The write-margin rows, the sleep-entry rows, the typical-corner offset row, the REF row, the clamp
-rows but the locked retention supply, both start-up rows, the sleep-current and wake rows, the
-second active power row, the replica and timing-mode rows and the model's margin and access rows
-are the project's own. The retention current over mismatch is not met, and stands in
-`signoff/pending` with its three recorded attempts. The hold SNM row of the tile alone holds
-at the typical corner only, as its locked row asks.
+rows but the locked retention supply, both start-up rows, the sleep entry after power-up, the
+sleep-current and wake rows, the second active power row, the replica and timing-mode rows and the
+model's margin and access rows are the project's own. The retention current over mismatch is not
+met, and stands in `signoff/pending` with its three recorded attempts. The hold SNM row of the tile
+alone holds at the typical corner only, as its locked row asks.
 
 Read access per corner at 1.08 V in the replica mode (ns, -40 C / 85 C): tt 2.64 / 2.78, ss 3.34 /
 3.46, ff 2.10 / 2.27, sf 2.66 / 2.80, fs 2.64 / 2.79. The smallest RBL to REF difference at SAE is
@@ -445,11 +446,17 @@ The clamp bench (`benches/tran_clamp.sp`, written by `sonde/clamp.py`) holds the
 sleep with the extracted array as its load, starts from its operating point with each cell's low
 node held, and runs 4 us. It gives no figure while VDDA still moves more than 2 mV or any cell node
 is off its rail. The start-up bench ramps VDD and the registered SLEEP together from 0 V in 10 us
-and reads VDDA after 1 ms. VDDA passes 0.6 V within 24 to 44 us at every corner but ss, -40 C,
-where it takes 381 us. The ramps carry a point every 0.25 us and the run takes KLU with an abstol
-of 1e-14 and a chgtol of 1e-16, since without them it stopped with a time step too small at three
-of the crossings, and without the tolerances at ss, 1.32 V, -40 C once the array had its replica
-column.
+and reads VDDA after 1 ms. VDDA passes 0.6 V within 8.3 to 11.4 us at every corner. The ramps
+carry a point every 0.25 us and the run takes KLU with an abstol of 1e-14 and a chgtol of 1e-16,
+since without them it stopped with a time step too small at three of the crossings, and without the
+tolerances at ss, 1.32 V, -40 C once the array had its replica column.
+
+The entry bench (`benches/tran_clamp_entry.sp`) ramps VDD from 0 V in 20 ns with the header on,
+resolves the checkerboard through 1 MOhm from each cell's low node, and raises the registered SLEEP
+2 us after the ramp. Its figure is the lowest VDDA over the next 40 us, and it gives none unless
+every cell holds its bit at entry and at the end. While the macro is awake the follower's gate is
+held at VDD, so VDDA settles onto the clamp from above, and the project row `clamp_entry` holds
+it to at least 0.6 V at every corner and both supplies.
 
 ### Replica read path
 
