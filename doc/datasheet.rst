@@ -176,9 +176,9 @@ three headers open: the array's PMOS header, and the thick-oxide headers of the 
 that feed the periphery (VDDP) and the bitline precharge (VDDPRE). The wordline and sense enables
 stay low, every wordline is clamped to VSS, the read bitlines discharge and the write bitlines are
 held low. VDDP and VDDPRE then collapse, and VDDA falls from VDD until the array leakage equals the
-clamp current and stays there, at 0.645 V to 0.968 V over the corners. The clamp's follower has
+clamp current and stays there, at 0.646 V to 0.968 V over the corners. The clamp's follower has
 its gate held at VDD while the macro is awake, so after entry its bias settles from above and VDDA
-never passes below that level. At ff, 85 C VDDA is within 10 mV of it about 40 us after entry,
+approaches that level from above. At ff, 85 C VDDA is within 10 mV of it about 40 us after entry,
 and at -40 C the fall takes hundreds of microseconds. Keep EN = 0 for as long as SLEEP is 1. CLK
 may keep running or stay low during sleep, and Q holds the last read word, because the output
 latches stay on VDD.
@@ -261,16 +261,16 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - Where
      - Netlist
      - Run
-   * - Checkerboard and inverse, 512 bits, typical
+   * - Checkerboard and inverse, 512 bits, typical (run stopped, pending)
      - at least 512 bits
-     - 512 bits
+     - no figure
      - tt
      - extracted array
      - sonde_ram
-   * - Checkerboard and inverse, every corner
+   * - Checkerboard and inverse, every corner (tt, ss and fs runs stopped, pending)
      - at least 512 bits
      - 512 bits
-     - every corner
+     - ff and sf
      - extracted array
      - sonde_ram
    * - Read access, CLK edge to last Q, 1.08 V, -40 C and 85 C
@@ -299,19 +299,19 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - VDDA in retention, 1.08 V and 1.32 V
      - at least 0.6 V
-     - 0.645 V
+     - 0.646 V
      - ff, 1.08 V
      - extracted array
      - sonde_ram
    * - VDDA in retention, mean - 3 sigma, 30 samples, 1.08 V
      - at least 0.6 V
-     - 0.632 V
+     - 0.633 V
      - ff
      - schematic clamp, extracted array
      - sonde_ram
    * - VDDA 1 ms after power-up in sleep, 1.08 V
      - at least 0.6 V
-     - 0.645 V
+     - 0.6465 V
      - ff
      - schematic clamp, extracted array
      - sonde_ram
@@ -341,13 +341,13 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - sonde_ram
    * - Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V
      - at most 400 nA
-     - 350.7 nA
+     - 350.9 nA
      - ff, 1.32 V
      - extracted array
      - sonde_ram
    * - Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending)
      - at most 300 nA
-     - 325.0 nA
+     - 322.7 nA
      - ff, 1.32 V
      - schematic clamp, extracted array
      - sonde_ram
@@ -369,16 +369,16 @@ in ``build/signoff/sonde_ram/spec/values.csv`` after a run.
      - every corner, both supplies
      - extracted array
      - sonde_ram
-   * - Word written in the cycle before sleep entry, read after wake
+   * - Word written in the cycle before sleep entry, read after wake (ss run stopped, pending)
      - at least 16 bits
      - 16 bits
-     - every corner
+     - tt, ff, sf, fs
      - extracted array
      - sonde_ram
-   * - Q bits held through that write, sleep entry and wake
+   * - Q bits held through that write, sleep entry and wake (ss run stopped, pending)
      - at least 16 bits
      - 16 bits
-     - every corner
+     - tt, ff, sf, fs
      - extracted array
      - sonde_ram
    * - Hold SNM, 0.6 V, 85 C, mean - 3 sigma, 30 samples
@@ -520,8 +520,8 @@ state. The retention current is drawn from VDD through the header and the clamp.
 
 Mismatch raises the retention current, because the array's leakage is exponential in the
 threshold voltage. The clamp testbench (the power switch in sleep with the extracted array as its
-load) gives 246.4 nA at ff, 85 C, 1.32 V, and over 30 mismatch samples of the clamp and the array
-a mean of 296.9 nA and a sigma of 9.4 nA, so mean + 3 sigma is 325.0 nA against the 300 nA of
+load) gives 246.5 nA at ff, 85 C, 1.32 V, and over 30 mismatch samples of the clamp and the array
+a mean of 295.0 nA and a sigma of 9.3 nA, so mean + 3 sigma is 322.7 nA against the 300 nA of
 the project row ``retention_current_mismatch``, which is not met yet (``signoff sim
 signoff/sonde_ram.toml clamp --corner ff``, at 1.32 V, this branch). The row needs about 227 nA
 nominal, for example VDDA at 1.32 V held within about 20 mV of its level at 1.08 V.
@@ -560,7 +560,7 @@ stay on VDD. The project row ``sleep_current`` holds the total at ff, 85 C, 1.32
 
 Both columns come from the operating point of the sleeping macro in the ``sleep_current`` bench
 (``make sleep_current``, the second column and the plot run before the power cut was merged). The
-retention run's settled window in the CI run of commit 8296173 gives 350.7 nA. Of the 99.9 nA on
+retention run's settled window in the CI run of commit 8104b69 gives 350.9 nA. Of the 99.9 nA on
 VDD, the 16 output latches take about 56 nA and the sleep control about 34 nA, in operating points
 of those blocks alone. Each of the two SLEEP registers leaks 3.9 nA against 32 nA for the kit's
 sg13g2_dfrbp_1 (``make sleep_register``).
@@ -598,14 +598,14 @@ VDDP sits at 0.9 mV.
    * - ff
      - 2.10 / 2.27 ns
      - 405 / 386 mV
-     - 0.645 / 0.773 V
+     - 0.646 / 0.774 V
      - 6.33 mV
      - 199 mV
      - 108 / 76
    * - sf
      - 2.66 / 2.80 ns
      - 376 / 363 mV
-     - not measured / 0.905 V
+     - 0.774 / 0.905 V
      - 4.95 mV
      - 217 mV
      - 97 / 78

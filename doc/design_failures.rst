@@ -401,6 +401,19 @@ ss pattern deck with 10 fF added on VREF stopped earlier (121 ns), and one with 
 2.5 times slower and was stopped before the end. The cause inside the solver was not found, and
 the rows of those runs stand in the pending list.
 
+After the clamp's gate preset was added (commit 8104b69) the CI run stopped the pattern runs at tt
+(351.1 ns), fs (431.4 ns) and ss (633.1 ns) and the sleep entry run at ss (131.6 ns), each 1 to 3
+ns after a rising clock edge, while every retention run went through.
+Copies of the tt pattern deck and the ss sleep entry deck, run by hand, stopped at the same time to
+the picosecond with an ideal 1 pF capacitor for the VREF MIM, with the REF precharge device's
+drain and source swapped, with the REF precharge devices 0.01% wider, with itl4=100, with
+cshunt=1e-18, and with pivrel=0.1 and pivrel=1. The stop is therefore set by the state of the run
+and not by chance, and neither the MIM's series resistor nor the solver's pivoting is the cause.
+In the sleep entry run VREF sat 2 mV above its source and every REF node 10 mV above VREF at that
+moment, with every REF precharge device off. The ss sleep entry deck ran through with the default
+reltol (in place of 2e-3) and with backward Euler (maxord=1), which change the whole run, but with
+backward Euler the ff sleep entry run stopped the same way at 130.8 ns, so neither was taken.
+
 Sleep entered soon after power-up
 ---------------------------------
 
@@ -408,18 +421,18 @@ With VDD ramped from 0 V in 20 ns with the header on and sleep entered 2 us late
 clamp_entry bench gave a lowest VDDA of 0.394 V at ff, 85 C, 1.08 V, 0.480 V at ff, 1.32 V, and
 0.437 V and 0.535 V at fs (``signoff sim signoff/sonde_ram.toml clamp_entry`` on commit 99019c1).
 The bias chain charges the taps and the 36 um2 of chain gate on the first tap with a few
-nanoamperes, so the follower's gate sagged to 0.57 V and reached its level of 0.81 V only about 30
-us after power-up. Every other clamp and sleep bench starts from an operating point, where the bias
-has already settled. The fixes were tried in copies of the failing deck run by hand (ngspice at ff,
-85 C, 1.08 V, outside signoff):
+nanoamperes, so at entry the follower's gate was at 0.625 V against its settled 0.812 V at ff,
+1.08 V, and VDDA fell with it. Every other clamp and sleep bench starts from an operating point,
+where the bias has already settled. The fixes were tried in copies of the failing deck run by hand
+(ngspice at ff, 85 C, 1.08 V, outside signoff):
 
 - Switches holding the gate and both taps at VDD while awake gave 0.575 V, 8.6 us after entry.
   With the first tap high the chain is throttled, so the gate sagged with the taps. The stack also
   drew 595 nA from VDD while awake.
 - A switch on the gate alone gave 0.591 V with sleep entered 0.2 us after the ramp.
-- The same switch with 0.5 pF of thick-oxide gate to VSS held the gate, and VDDA settled from above
-  to 0.648 V. Power-up in sleep at ss, -40 C then left VDDA at 0.23 V after 1 ms, since nothing
-  coupled the gate up with VDD any more.
+- The same switch with 0.5 pF to VSS (an ideal capacitor, then 0.4 pF of thick-oxide gate) held
+  the gate, and VDDA settled from above. Power-up in sleep at ss, -40 C then left VDDA at 0.23 V
+  after 1 ms, since nothing coupled the gate up with VDD any more.
 - The switch with 0.38 pF of MIM to VDD alone passed both, but a fall of VDD from 1.32 V to 1.08 V
   in 1 us during sleep at ff, 85 C then took VDDA down to 0.570 V, against 0.606 V before.
 
@@ -427,7 +440,7 @@ The landed switch has 0.22 pF of MIM to VDD and 0.1 pF of thick-oxide gate to VS
 gives 0.654 V at its worst (ff, 1.08 V) and power-up in sleep passes 0.6 V within 8.3 us to 11.4 us
 at every corner, where it took 24 us to 44 us, and 381 us at ss, -40 C, before. The same fall of
 VDD in sleep leaves VDDA at 0.626 V at least (hand run). The clamp bench gives 246.5 nA at ff, 85 C,
-1.32 V and 322.7 nA at mean + 3 sigma over 30 samples (mean 295.0 nA, sigma 9.25 nA), against
+1.32 V and 322.7 nA at mean + 3 sigma over 30 samples (mean 295.0 nA, sigma 9.3 nA), against
 246.4 nA and 325.0 nA (296.9 nA, 9.4 nA) before. The nominal rose by 0.1 nA while the mean fell by
 1.9 nA, so the difference comes from the samples' draws, which the new devices in the netlist
 change, and not from the clamp's level.

@@ -66,31 +66,31 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Checkerboard and inverse, 512 bits, typical | at least 512 | 512 bits | tt | extracted array |
-| Checkerboard and inverse, every corner (not run at ss, see below) | at least 512 | 512 bits | tt, ff, sf, fs | extracted array |
+| Checkerboard and inverse, 512 bits, typical (not measured, see below) | at least 512 | no figure | tt | extracted array |
+| Checkerboard and inverse, every corner (measured at ff and sf only, see below) | at least 512 | 512 bits | ff, sf | extracted array |
 | Read access, clock edge to last Q, 1.08 V | at most 5 ns | 3.46 ns | ss, 85 C | extracted array |
 | Sense amplifier offset sigma, 30 samples | at most 10 mV | 6.33 mV | ff | schematic, extracted wire loads |
 | Sense amplifier offset sigma, typical, 30 samples | at most 7.5 mV | 5.44 mV | tt | schematic, extracted wire loads |
 | REF against RBL, total capacitance | at most 0.3 fF | 0.098 fF | ff | schematic, extracted wire loads |
-| Clamped array supply in retention (not run at sf, 1.08 V) | at least 0.6 V | 0.645 V | ff, 1.08 V | extracted array |
-| Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.632 V | ff, 1.08 V | schematic clamp, extracted array |
-| Array supply after power-up in sleep | at least 0.6 V | 0.645 V | ff, 1.08 V | schematic clamp, extracted array |
+| Clamped array supply in retention | at least 0.6 V | 0.646 V | ff, 1.08 V | extracted array |
+| Clamped array supply, mean - 3 sigma, 30 samples | at least 0.6 V | 0.633 V | ff, 1.08 V | schematic clamp, extracted array |
+| Array supply after power-up in sleep | at least 0.6 V | 0.6465 V | ff, 1.08 V | schematic clamp, extracted array |
 | Array supply after power-up in sleep, 1.32 V, -40 C | at least 0.6 V | 0.912 V | ff | schematic clamp, extracted array |
 | Lowest array supply over 40 us of sleep entered 2 us after power-up | at least 0.6 V | 0.654 V | ff, 1.08 V | schematic clamp, extracted array |
 | Retention current, ff, 85 C, 1.32 V | at most 300 nA | 246 nA | ff, 1.32 V | extracted array |
-| Data after sleep and wake (not run at sf, 1.08 V) | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
-| Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 350.7 nA | ff, 1.32 V | extracted array |
-| Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending) | at most 300 nA | 325.0 nA | ff, 1.32 V | schematic clamp, extracted array |
+| Data after sleep and wake | at least 256 bits | 256 bits | every corner, both supplies | extracted array |
+| Sleep current at the VDD and VREF pins, ff, 85 C, 1.32 V | at most 400 nA | 350.9 nA | ff, 1.32 V | extracted array |
+| Retention current, mean + 3 sigma, 30 samples, ff, 85 C, 1.32 V (not met, pending) | at most 300 nA | 322.7 nA | ff, 1.32 V | schematic clamp, extracted array |
 | VDDP over VDD before the first access after wake, ss, -40 C, 1.08 V | at least 0.98 | 1.000 | ss | extracted array |
-| Largest unselected wordline over VDD through sleep and a forced wake (not run at sf, 1.08 V) | at most 0.1 | 0.021 | ff, 1.32 V | extracted array |
-| Q bits held through sleep and a forced wake (not run at sf, 1.08 V) | at least 16 | 16 | every corner, both supplies | extracted array |
+| Largest unselected wordline over VDD through sleep and a forced wake | at most 0.1 | 0.021 | ff, 1.32 V | extracted array |
+| Q bits held through sleep and a forced wake | at least 16 | 16 | every corner, both supplies | extracted array |
 | Hold SNM, 0.6 V, 85 C, mean - 3 sigma | at least 50 mV | 193 mV | fs | extracted tile |
 | Hold SNM, 0.5 V, 85 C, mean - 3 sigma (stretch) | at least 40 mV | 149 mV | fs | extracted tile |
 | Hold SNM over RMS latch noise, 0.6 V (.noise estimate) | at least 10 | 73 | fs, 85 C | extracted tile, schematic inverter |
 | Active power, 50 MHz, 1.2 V, tt, 27 C | at most 150 uW | 111.2 uW | tt | extracted array |
 | Same, with 30 uW kept for the drawn periphery's wires | at most 120 uW | 111.2 uW | tt | extracted array |
-| Word written just before sleep entry, read after wake (not run at ss) | at least 16 bits | 16 bits | every corner | extracted array |
-| Q bits held through that write, sleep entry and wake (not run at ss) | at least 16 bits | 16 bits | every corner | extracted array |
+| Word written just before sleep entry, read after wake (not run at ss) | at least 16 bits | 16 bits | tt, ff, sf, fs | extracted array |
+| Q bits held through that write, sleep entry and wake (not run at ss) | at least 16 bits | 16 bits | tt, ff, sf, fs | extracted array |
 | Fall of a 0-reading RBL at SAE, replica testbench | at least 195 mV | 363.9 mV | sf | schematic read path, extracted wire loads |
 | Same, mean - 3 sigma, 30 samples | at least 195 mV | 309.0 mV | sf | schematic read path, extracted wire loads |
 | Fall of a 0-reading RBL at SAE, whole macro, 1.08 V | at least 195 mV | 362.7 mV | sf, 85 C | extracted array |
@@ -111,12 +111,14 @@ column. The per-corner values are in `build/signoff/sonde_ram/spec/values.csv` a
 | Routed controller, worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.128 ns | fast | OpenROAD |
 | Routed controller, routing and antenna violations | 0 | 0 | | OpenROAD |
 
-In the CI run of this version three whole-macro runs stopped with "timestep too small" on VREF
-and gave no figures: the pattern run at ss, the retention run at sf, 1.08 V and the sleep entry run
-at ss. That run ended SIGNOFF FAIL for them. Their rows were listed in `signoff/pending` after it,
-so a new run with the same results would end SIGNOFF OPEN, and the design failure notes record
-what was tried ("Pattern and retention runs stopped on VREF with
-0.6 um precharge devices").
+In the CI run of commit 8104b69 four whole-macro runs stopped with "timestep too small" on VREF
+and gave no figures: the pattern runs at tt, fs and ss and the sleep entry run at ss, each 1 to
+3 ns after a rising clock edge. That run ended SIGNOFF FAIL for them, because the typical pattern
+row was not yet listed. Their rows stand in `signoff/pending`, and the design failure notes record
+what was tried ("Pattern and retention runs stopped on VREF with 0.6 um precharge devices"). The
+same decks stop at the same time to the picosecond in every rerun. Before the clamp's gate preset
+(CI run of commit 8296173) the pattern runs at tt and fs went through and read their 512 bits,
+and the retention run at sf, 1.08 V stopped instead.
 
 The write-margin rows, the sleep-entry rows, the typical-corner offset row, the REF row, the clamp
 rows but the locked retention supply, both start-up rows, the sleep entry after power-up, the
@@ -131,9 +133,9 @@ Read access per corner at 1.08 V in the replica mode (ns, -40 C / 85 C): tt 2.64
 mean-offset bound need. A 0-reading RBL has fallen 363 to 477 mV at SAE. A 1 read right after
 writes of both data sits 26 to 30 mV above VDD at SAE, lifted by the precharge release. Offset
 sigma over 30 samples (mV): tt 5.44, ss 4.84, ff 6.33, sf 4.95, fs 5.59. VDDA in retention (V,
-1.08 V / 1.32 V): tt 0.790 / 0.935, ss 0.798 / 0.968, ff 0.645 / 0.773, sf not measured (the
-1.08 V run stopped on VREF) / 0.905, fs 0.728 / 0.876. The clamp's VDDA over 30 samples at 1.08 V
-has mean - 3 sigma of 0.632 V at ff and 0.715 V at fs.
+1.08 V / 1.32 V): tt 0.790 / 0.935, ss 0.798 / 0.968, ff 0.646 / 0.774, sf 0.774 / 0.905, fs
+0.728 / 0.876. The clamp's VDDA over 30 samples at 1.08 V has mean - 3 sigma of 0.633 V at ff and
+0.715 V at fs.
 
 Active power rose from 124 uW to 141 uW when the array was drawn, and to 149.1 uW with the replica
 read and the wire estimates on the drawn pitch. It is now 111.2 uW. A split of the power deck by
@@ -239,9 +241,9 @@ drivers' NAND outputs lag VDDP as it rises.
 
 Both columns come from the operating point of the sleeping macro (`make sleep_current`, the
 `sleep_current` bench, the second column run before the power cut was merged, as was the plot
-below); the retention run's settled window in the CI run of commit 8296173 gives 350.7 nA,
+below); the retention run's settled window in the CI run of commit 8104b69 gives 350.9 nA,
 and the project row `sleep_current` holds it to at most 400 nA. The array's own retention current
-over mismatch is not met yet: the clamp bench gives 325.0 nA at mean + 3 sigma over 30 samples
+over mismatch is not met yet: the clamp bench gives 322.7 nA at mean + 3 sigma over 30 samples
 against 300 nA, because VDDA rises 128 mV between the supplies with the bias chain's current
 (`signoff/pending`).
 
@@ -249,9 +251,9 @@ The wake is checked in the retention run, so the gated periphery adds no whole-m
 run starts asleep with VDDP at 0 V, holds it for 2 ms and wakes the macro. At the wake edge every
 VDDP register is forced up, by switches on its latch nodes that open before CLK falls, as a write
 of word 15 with all ones at 1.32 V and as a read of word 0 at 1.08 V. At every corner and both
-supplies but sf, 1.08 V (whose run stopped on VREF) no unselected wordline rose above 0.021 VDD, Q
-held its preset until the first read, and the 256 bits read back after wake. VDDP came within 2%
-of VDD 2.9 to 8.4 ns after the wake edge, well before the first access edge, and the project row `wake_vddp` holds it at ss, -40 C,
+supplies no unselected wordline rose above 0.021 VDD, Q held its preset until the first read, and
+the 256 bits read back after wake. VDDP came within 2% of VDD 2.9 to 8.4 ns after the wake edge,
+well before the first access edge, and the project row `wake_vddp` holds it at ss, -40 C,
 1.08 V. With the second register bypassed
 (`tests/faults/sleep_control_no_late_register.patch`) the forced write takes place in the wake
 cycle and a write wordline rises to VDD.
@@ -490,17 +492,19 @@ sign-off run of `.ci/run` on a clean clone of commit 8296173 (8 cores, one ngspi
 | replica (a command) | 35 | 4.6 s | 2.7 min | 5 |
 | sa_offset (a command) | 155 | 4.0 s | 10.3 min | 5 |
 | clamp, clamp_startup | 90, 7 | 7.5 s, 30 s | 14.7 min | 5, 10 |
+| clamp_entry (first run in CI of commit 8104b69) | 10 | 36 s | 5.9 min | 5 |
 | hold_snm, latch_noise, write_margin | 300, 10, 30 | 0.5 to 1.2 s | 4.9 min | 5 |
 | bist (Verilator and Icarus) | 1 | 13 s | 0.2 min | 30 |
 | bist_flow (OpenROAD, on every core) | 1 | 1.7 min of wall time | | 8 |
 
 That `.ci/run` took 57.3 minutes and 343 CPU minutes (20,392 s user and 168 s system, from
-`/usr/bin/time`). `sonde_array` ended `SIGNOFF PASS`, and `sonde_ram` ended `SIGNOFF FAIL` on the
-three runs that stopped on VREF, whose rows were listed in `signoff/pending` after the run, and the
-five planted faults were all caught (540 s on 8 cores). The run of commit 3100d6a had taken 69.7
-minutes and 477 CPU minutes. The aim of 200 CPU minutes for CI is still missed (simulation time notes, "The gated
-periphery"), and `sleep_current`, `power_breakdown`, `sleep_register` and `crossings` run outside
-CI as make targets.
+`/usr/bin/time`). The run of commit 8104b69, with the clamp entry bench and four runs stopped on
+VREF, took 54.9 minutes and 337 CPU minutes (19,990 s user and 205 s system). `sonde_array` ended
+`SIGNOFF PASS`, `sonde_ram` ended `SIGNOFF FAIL` on the runs that stopped on VREF, whose rows are
+now listed in `signoff/pending`, and the five planted faults were all caught (647 s on 8 cores).
+The run of commit 3100d6a had taken 69.7 minutes and 477 CPU minutes. The aim of 200 CPU minutes
+for CI is still missed (simulation time notes, "The gated periphery"), and `sleep_current`,
+`power_breakdown`, `sleep_register` and `crossings` run outside CI as make targets.
 
 ## Ports
 
