@@ -40,9 +40,7 @@ XMD3 vss vss tap2 tap2 sg13_lv_pmos w=0.3u l=26u ng=1 ad=0.102p as=0.102p pd=1.2
 
 * follower
 * L 1 um has a lower threshold than the minimum length, so at ff, 85 C the gate sits only 0.17 V
-* above VDDA and the chain keeps 0.27 V of headroom at 1.08 V. 3 um2 gives 2.3 mV of mismatch. A
-* larger gate takes more charge from the gate node when the follower turns on at sleep entry, and
-* VDDA dips further below its clamped level.
+* above VDDA and the chain keeps 0.27 V of headroom at 1.08 V. 3 um2 gives 2.3 mV of mismatch.
 XMF vdd gate vdda vss sg13_lv_nmos w=3u l=1u ng=2 ad=0.57p as=1.02p pd=3.76u ps=7.36u
 
 * gate preset and hold
@@ -52,8 +50,10 @@ XMF vdd gate vdda vss sg13_lv_nmos w=3u l=1u ng=2 ad=0.57p as=1.02p pd=3.76u ps=
 XMS gate sleep vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * The gate alone is too small a node to ride out the taps' settling, because the chain is throttled
 * while they are high. The 0.22 pF MIM to VDD holds it and couples it up at power-up in sleep.
-* The 0.1 pF thick-oxide gate to VSS, which does not tunnel, keeps the share of a VDD step reaching
-* the gate near the clamp's own dependence on VDD.
+* The 0.1 pF thick-oxide gate to VSS, which does not tunnel, sets the share of a VDD step reaching
+* the gate to about two thirds, near the 0.58 V/V by which its settled level follows VDD at ff,
+* 85 C. On a fall of VDD from 1.32 V to 1.08 V in 1 us in sleep there, VDDA dips to 0.626 V, where
+* 0.38 pF of MIM alone passed nearly the whole step and gave 0.570 V.
 XCG vdd gate cap_cmim w=12u l=12u
 XMC vss gate vss vss sg13_hv_nmos w=5u l=5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 .ends sonde_power_switch

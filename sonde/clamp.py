@@ -83,6 +83,33 @@ def instances():
     return lines
 
 
+def hold_resistors(ohm):
+    lines = ["", "* every cell resolved towards its checkerboard side"]
+    for row in range(WORDS):
+        for column in range(BITS):
+            lines.append(f"RLOW_{row}_{column} {low_node(row, column)} 0 {ohm}")
+    return lines
+
+
+def cell_measures(cells, moments):
+    """Control lines that write each cell node's voltage at each (time, file) of moments."""
+    lines = []
+    index = 0
+    for when, path in moments:
+        lines.append(f"echo {len(cells)} > {path}")
+        for node in cells:
+            lines.append(f"meas tran cell{index} find v({node}) at={when:.6e} > /dev/null")
+            lines.append(f"echo {node} $&cell{index} >> {path}")
+            index += 1
+    return lines
+
+
+def report_faults(kind, faults, moment=""):
+    print(f"{kind}: {len(faults)} cell nodes off their rails{moment}, so no figure is given")
+    for fault in faults[:20]:
+        print(f"  {fault}")
+
+
 def settled_deck():
     cells = [node for _, _, true, complement in cell_nodes() for node in (true, complement)]
     stop = SETTLED_STOP_US * 1e-6
@@ -117,11 +144,8 @@ def settled_deck():
         f"wrdata {WAVE_FILE} v(vdda) i(vvdd)",
         "",
         "* cell nodes at the end",
-        f"echo {len(cells)} > {CELL_FILE}",
     ]
-    for index, node in enumerate(cells):
-        lines.append(f"meas tran cell{index} find v({node}) at={stop:.6e} > /dev/null")
-        lines.append(f"echo {node} $&cell{index} >> {CELL_FILE}")
+    lines += cell_measures(cells, [(stop, CELL_FILE)])
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -146,10 +170,7 @@ def startup_deck():
     # keep it there, where real cells resolve through mismatch and noise. A resistor from each
     # cell's checkerboard low node to VSS resolves them. Once held, the low node sits at
     # nanovolts, so the resistor carries femtoamperes.
-    lines += ["", "* every cell resolved towards its checkerboard side"]
-    for row in range(WORDS):
-        for column in range(BITS):
-            lines.append(f"RLOW_{row}_{column} {low_node(row, column)} 0 {HOLD_OHM}")
+    lines += hold_resistors(HOLD_OHM)
 
     lines += [
         "",
@@ -196,10 +217,7 @@ def entry_deck():
 
     # As in the start-up run, a resistor from each checkerboard low node resolves the cells as
     # VDDA rises with VDD
-    lines += ["", "* every cell resolved towards its checkerboard side"]
-    for row in range(WORDS):
-        for column in range(BITS):
-            lines.append(f"RLOW_{row}_{column} {low_node(row, column)} 0 {ENTRY_HOLD_OHM}")
+    lines += hold_resistors(ENTRY_HOLD_OHM)
 
     lines += [
         "",
@@ -213,15 +231,8 @@ def entry_deck():
         "",
         "* cell nodes just before entry and 10 ns before the end, since the last time point may fall a",
         "* rounding short of the stop time",
-        f"echo {len(cells)} > {ENTRY_CELL_FILES[0]}",
-        f"echo {len(cells)} > {ENTRY_CELL_FILES[1]}",
     ]
-    index = 0
-    for when, path in zip((entry, stop - 10e-9), ENTRY_CELL_FILES):
-        for node in cells:
-            lines.append(f"meas tran cell{index} find v({node}) at={when:.6e} > /dev/null")
-            lines.append(f"echo {node} $&cell{index} >> {path}")
-            index += 1
+    lines += cell_measures(cells, zip((entry, stop - 10e-9), ENTRY_CELL_FILES))
     lines += [".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -256,9 +267,7 @@ def settled(folder):
 
     faults = cell_faults(load_cells(folder / CELL_FILE), vdda)
     if faults:
-        print(f"clamp: {len(faults)} cell nodes off their rails, so no figure is given")
-        for fault in faults[:20]:
-            print(f"  {fault}")
+        report_faults("clamp", faults)
         return 1
     print(f"clamp: every cell node within {100 * RAIL_SHARE:.0f}% of its rail")
 
@@ -300,14 +309,12 @@ def entry(folder):
         raise ValueError(f"waveforms end at {time[-1] * 1e6:.3f} us, before {stop * 1e6:.3f} us")
 
     # The pattern must be in place at entry and still held at the end
-    for path, when, moment in ((ENTRY_CELL_FILES[0], start, "at entry"),
-                               (ENTRY_CELL_FILES[1], stop - 10e-9, "at the end of the sleep")):
+    for path, when, moment in ((ENTRY_CELL_FILES[0], start, " at entry"),
+                               (ENTRY_CELL_FILES[1], stop - 10e-9, " at the end of the sleep")):
         rail = float(np.interp(when, time, waves["vdda"]))
         faults = cell_faults(load_cells(folder / path), rail)
         if faults:
-            print(f"clamp_entry: {len(faults)} cell nodes off their rails {moment}, so no figure is given")
-            for fault in faults[:20]:
-                print(f"  {fault}")
+            report_faults("clamp_entry", faults, moment)
             return 1
     print(f"clamp_entry: every cell node within {100 * RAIL_SHARE:.0f}% of its rail at entry and at the end")
 
